@@ -106,9 +106,11 @@ proc trim_spans::figures {counts ratio} {
         dict set result ${lower}_lsb_pct [expr {100.0 * [dict get $counts $group step] * $ratio / $reference}]
     }
 
-    # K3 at its full code against the ideal
+    # K3 at its full code and at code 0 against the ideal
     set full [trim_spans::ratios $counts $ratio [dict replace $middle K3 [trim_spans::full $counts K3]]]
     dict set result k3_full_vs_ideal_pct [expr {100.0 * ([dict get $full K3] / $ideal_k3 - 1.0)}]
+    set zero [trim_spans::ratios $counts $ratio [dict replace $middle K3 0]]
+    dict set result k3_zero_vs_ideal_pct [expr {100.0 * ([dict get $zero K3] / $ideal_k3 - 1.0)}]
     return $result
 }
 

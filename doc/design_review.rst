@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table tracks the cases of the design review of the architecture, its second review, and a later reading of the plan and the specification. Each row names the test or run that covers it. Where that part is not built yet, the row names the part of the plan that will cover it and the pending row that keeps it open.
+This table tracks the cases of the design review of the architecture, its second review, a later reading of the plan and the specification, and the review of the K3 bank change. Each row names the test or run that covers it. Where that part is not built yet, the row names the part of the plan that will cover it and the pending row that keeps it open.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
      - The halved K3 reached 80% of the ideal at the high cap corner, not 78%.
      - minor
      - Numbers corrected in the plan.
-     - Superseded by L2 below. The fault that halves K3 is replaced by ``k3_open``.
+     - The fault ``k3_halved``, which the wide K3 bank of L2 now trims back, so it is caught before trim on the row ``q_untrimmed_tt`` at the typical corner and no longer at every corner (pending ``unbuilt:fault:k3_halved``).
    * - R10
      - A 45 MHz OTA left about 2.1% of settling error in the phase-2 cascade.
      - serious
@@ -107,7 +107,7 @@ Second review
      - At the low cap corner the K3 bank's full code reached only +11.7% of the ideal K3.
      - minor
      - The plan states the reach at every cap corner.
-     - The ``k3-reach`` case of the trim-span test, for the architecture's counts. The project's counts now reach further (see L2).
+     - The ``k3-reach`` case of the trim-span test, for the three-bit bank of the second review. The project's counts now reach further (see L2).
 
 Later reading of the plan
 -------------------------
@@ -131,10 +131,50 @@ These cases came from reading the plan and the specification, without simulation
    * - L2
      - The K3 bank was kept to 7 Ct so that a halved fixed K3 could not be trimmed back. That made the design weaker so that a planted fault is caught, and moved the cost into the OTA's settling budget.
      - serious
-     - K3 keeps its 2 Cu and gets a fourth bit of Ct. Its untrimmed code stays at 4, where it is within 0.3% of the ideal K3 at the typical cap corner, so the new reach lies above it. The full code reaches 49%, 58% and 66% above the ideal K3 at the low, typical and high cap corners, and code 0 still lies 19% to 23% below the untrimmed value. The trim pins become K3T[3:0]. The fault that halves K3 is replaced by ``k3_open``, which disconnects the whole K3 branch.
-     - bench/trim_spans.tcl judges the project's counts at the three cap corners in its unit test. The fault ``k3_open`` is pending until the biquad layout exists.
+     - K3 keeps its 2 Cu and gets a fourth bit of Ct. Its untrimmed code stays at 4, where it is within 0.3% of the ideal K3 at the typical cap corner, so the new reach lies above it. The full code reaches 49%, 58% and 66% above the ideal K3 at the low, typical and high cap corners. The trim pins become K3T[3:0]. The wide bank trims a halved K3 back within the ``q`` row, so the fault ``k3_halved`` stays and is caught before trim, on the project's row ``q_untrimmed_tt``. The fault ``k3_open`` disconnects the whole K3 branch and is a second fault, on the trimmed ``q`` row, run at a release only (``release = true``).
+     - The ``design-counts`` and ``k3-design-span`` cases of the trim-span test judge the project's counts at the three cap corners. The row ``q_untrimmed_tt`` is in signoff/sc_biquad.toml, pending with the calibrate bench, and the two faults are pending until the biquad layout exists (``unbuilt:fault:k3_halved``, ``unbuilt:fault:k3_open``).
    * - L3
      - Each process corner carries one IBIAS, 9 uA at the slow ones, while the bandgap may hand a slow die up to 11 uA, where its stacked devices have less headroom.
      - serious
      - signoff/ota.toml adds the corners ``ss_cold_ibias_high`` and ``ss_hot_ibias_high`` at 11 uA, and signoff/sc_biquad.toml adds rows for f0, peak gain and Q after trim at the slow corners with IBIAS at 11 uA, under the same limits.
      - Those corners and rows, pending until the OTA and the biquad are built.
+
+Review of the K3 bank change
+----------------------------
+
+These cases came from a hand calculation and a linear model of the biquad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The OTA's 0.3% settling row at the slow hot corner needs 130 uA to 160 uA an OTA by scaling the feasibility design, which puts the fast corners over the 400 uA supply row once the bandgap is counted.
+     - serious
+     - No row is eased. The supply row is binding, so where both cannot be met the supply row is met and the settling row stays listed with its best figure and three attempts.
+     - The ``settling`` and ``supply_current`` rows of signoff/ota.toml at five corners and the ``supply_current`` row of signoff/sc_biquad.toml (pending ``ota:spec:settling``, ``ota:spec:supply_current`` and ``sc_biquad:spec:supply_current``).
+   * - T2
+     - A window of 10% on untrimmed Q has no margin on the clean design, whose reference deck gave +10%. A clean design failing it would leave the halved-K3 fault unjudged.
+     - serious
+     - The project's row ``q_untrimmed_tt`` holds untrimmed Q at the typical corner within -15% to +30% of the ideal, inside the K3 bank's correction range and at least 30% from the Q of a halved K3.
+     - The row ``q_untrimmed_tt`` on the extracted block and the fault ``k3_halved`` (pending ``sc_biquad:spec:q_untrimmed_tt`` and ``unbuilt:fault:k3_halved``).
+   * - T3
+     - The CI recount of 59 min on two cores leaves no margin, and its 30 s a transient is not measured with fifteen trim bits.
+     - serious
+     - ``k3_open`` runs at a release only, the model load is counted apart, and the transient is timed again on the first extraction.
+     - tests/run prints the time of each ``signoff run`` and of the whole CI. The timing of the first extracted transient is pending with the calibrate bench (``unbuilt:bench:calibrate``).
+   * - T4
+     - The middle code 8 of the four-bit K3 bank puts K3 21% high and Q about 17% low at the typical corner, so a bench run there would fail ``q_untrimmed_tt`` on a clean design.
+     - minor
+     - One set of untrimmed codes, K1 16, K2 32 and K3 4, is used by every bench that runs untrimmed, and the locked rows' descriptions name them.
+     - bench/trim_spans.tcl takes K3 4 as its untrimmed code, and its ``design-counts`` case judges the project's counts there. The copied limits name the codes. The calibrate bench's untrimmed run is pending (``unbuilt:bench:calibrate``).
+   * - T5
+     - Code 0 of K3 lies 21.2% below the ideal K3 at every cap corner, and the plan had given the distance from the untrimmed code, 19% to 23%, in its place.
+     - minor
+     - Both figures are stated.
+     - The ``k3-design-span`` case of the trim-span test, which compares code 0 with the hand calculation 2/117 over 0.0217 at the three cap corners and the distance from the untrimmed code with 19%, 21% and 23%.

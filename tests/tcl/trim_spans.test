@@ -8,7 +8,8 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-set architecture {
+# counts of the second review, with the three-bit K3 bank
+set second_review {
     CA {cu 50 ct 0 bits 0 step 0}
     CB {cu 117 ct 0 bits 0 step 0}
     K1 {cu 24 ct 0 bits 5 step 1}
@@ -19,7 +20,7 @@ set architecture {
 set corners [trim_spans::cap_corners $models]
 foreach corner {typical high low} {
     set ratio($corner) [trim_spans::unit_ratio [dict get $corners $corner] 3.0 1.0]
-    set figures($corner) [trim_spans::figures $architecture $ratio($corner)]
+    set figures($corner) [trim_spans::figures $second_review $ratio($corner)]
 }
 
 # The architecture's section Capacitors and trim gives Ct/Cu and the unit values.
@@ -53,8 +54,8 @@ test k3-span {K3 bank around its middle code at the low corner, LSB range} -body
         [near [dict get $figures(low) k3_lsb_pct] 4.8 0.05] [near [dict get $figures(high) k3_lsb_pct] 5.7 0.05]
 } -result {1 1 1 1}
 
-# The architecture rounds 19.36% down to 19.3%.
-test k3-reach {K3 full code against the ideal K3 at the low, typical and high corners} -body {
+# The second review rounds 19.36% down to 19.3%.
+test k3-reach {three-bit K3 full code against the ideal K3 at the low, typical and high corners} -body {
     list [near [dict get $figures(low) k3_full_vs_ideal_pct] 11.7 0.07] \
         [near [dict get $figures(typical) k3_full_vs_ideal_pct] 15.5 0.07] \
         [near [dict get $figures(high) k3_full_vs_ideal_pct] 19.3 0.07]
@@ -80,9 +81,9 @@ test k1-span {K1 bank at least 6.5% each way at every corner} -body {
     list [expr {$worst >= 6.5}] [near $worst 6.9 0.05]
 } -result {1 1}
 
-# The architecture's counts break only the K3 reach, which the project
+# The second review's counts break only the K3 reach, which the project
 # added when it widened the K3 bank.
-test architecture-rules {the architecture's counts keep every rule but the K3 reach} -body {
+test second-review-rules {the second review's counts keep every rule but the K3 reach} -body {
     set failures {}
     foreach corner {typical high low} {
         foreach failure [trim_spans::judge $corner $figures($corner)] {
@@ -138,6 +139,21 @@ test design-counts {the counts of lib/cells.tcl keep every rule at the three cap
     lassign [trim_spans::report [trim_spans::design_counts $cells] $models 3.0 1.0] lines failures
     set failures
 } -result {}
+
+# Code 0 leaves only the two fixed units, 2/117 of C_B, so it lies equally
+# far below the ideal K3 at every cap corner.
+test k3-design-span {the design's K3 bank at its full code and at code 0 at the low, typical and high corners} -body {
+    set design [trim_spans::design_counts $cells]
+    set hand [expr {100.0 * (2.0 / 117.0 / 0.0217 - 1.0)}]
+    set result [list [near $hand -21.2 0.05]]
+    foreach corner {low typical high} full {49 58 66} below {-19 -21 -23} {
+        set found [trim_spans::figures $design $ratio($corner)]
+        lappend result [near [dict get $found k3_full_vs_ideal_pct] $full 0.5] \
+            [near [dict get $found k3_zero_vs_ideal_pct] $hand 1e-9] \
+            [near [dict get $found k3_low_pct] $below 0.3]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test no-design-array {a cell list without the biquad's array fails} -body {
     trim_spans::design_counts {{capacitor_array {groups {CA 4 CB 4}}}}
