@@ -91,8 +91,7 @@ proc transmission_gate::draw {parameters} {
 proc transmission_gate::frame {} {
     set strap_half [expr {$rules::via1_size / 2.0 + $rules::via1_reach}]
 
-    # Devices are measured within reach of the origin and wait at far to the
-    # east while the others are drawn.
+    # devices are measured within reach of the origin
     return [dict create contact [dict get $sky130::ruleset contact_size] \
         reach 300.0 far 2000.0 clearance 0.25 \
         strap_half $strap_half gate_half $strap_half \
