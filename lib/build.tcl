@@ -30,6 +30,15 @@ if {[catch {${generator}::draw $checked} report]} {
 set channel [open build/reports/$wanted.txt w]
 puts -nonewline $channel $report
 close $channel
+file delete build/rings/$wanted.rings
+if {[llength $guard_ring::declared]} {
+    file mkdir build/rings
+    set channel [open build/rings/$wanted.rings w]
+    foreach ring $guard_ring::declared {
+        puts $channel $ring
+    }
+    close $channel
+}
 select top cell
 set here [pwd]
 cd build/mag

@@ -11,6 +11,22 @@ lappend cells {transmission_gate {wn 5 wp 5 l 0.15 nf 1 inverter 1}}
 lappend cells {capacitor_array {groups {CA 4 CB 4} banks {CB {2 1}}}}
 lappend cells {capacitor_array {groups {CA 50 CB 117 K1 24 K2 52 K3 2 K0 2} banks {K1 {5 1} K2 {6 2} K3 {4 1}} fixed {K0 3}}}
 
+# differential pairs
+lappend cells {differential_pair {type pfet_01v8_lvt w 7 l 0.6 fingers 56 pattern ABBA dummies 2}}
+lappend cells {differential_pair {type nfet_01v8 w 4 l 1 fingers 8 pattern ABBA dummies 2}}
+
+# cascoded mirrors, for the OTA's folding sinks, tail source and load, and
+# for the bias network's n and p reference mirrors
+lappend cells {cascode_mirror {type nfet_01v8 w 7 l 1 ctype nfet_01v8_lvt cw 7 cl 1 input {0 0} outputs {{6 3} {6 3}} taps 1}}
+lappend cells {cascode_mirror {type pfet_01v8 w 7 l 0.5 ctype pfet_01v8 cw 7 cl 0.5 input {0 0} outputs {{18 18}}}}
+lappend cells {cascode_mirror {type pfet_01v8 w 7 l 0.35 ctype pfet_01v8 cw 7 cl 0.5 input {3 3} outputs {{3 3}}}}
+lappend cells {cascode_mirror {type nfet_01v8 w 7 l 1 ctype nfet_01v8_lvt cw 7 cl 1 input {1 2} outputs {{1 2} {1 2}}}}
+lappend cells {cascode_mirror {type pfet_01v8 w 7 l 0.5 ctype pfet_01v8 cw 7 cl 0.5 input {2 2} outputs {{2 2}}}}
+
+# guard rings
+lappend cells {guard_ring {tap p width 6 height 4}}
+lappend cells {guard_ring {tap n width 6 height 4}}
+
 proc cell_names {cells {generator ""}} {
     set names {}
     foreach entry $cells {

@@ -105,3 +105,16 @@ proc helpers::shift {x0 y0 x1 y1 dx dy} {
     move to [helpers::snap [expr {$x0 + $dx}]]um [helpers::snap [expr {$y0 + $dy}]]um
     select clear
 }
+
+proc helpers::via1 {x y} {
+    set pad [expr {$rules::via1_size + 2 * $rules::via1_reach}]
+    helpers::square metal1 $x $y $pad
+    helpers::square metal2 $x $y $pad
+    helpers::square via1 $x $y $rules::via1_size
+}
+
+proc helpers::via2 {x y} {
+    helpers::square metal2 $x $y [expr {$rules::via2_size + 2 * $rules::via2_reach}]
+    helpers::square metal3 $x $y [expr {$rules::via2_size + 2 * $rules::via2_m3_reach}]
+    helpers::square via2 $x $y $rules::via2_size
+}

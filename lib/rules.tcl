@@ -51,4 +51,17 @@ namespace eval rules {
     variable via3_m3_reach 0.03
     variable via3_m4_reach 0.005
     variable via4_m5_reach 0.12
+
+    # rows of transistor units
+    variable diffusion_spacing 0.27
+    variable poly_spacing 0.21
+
+    # guard ring
+    variable licon_size 0.17
+    variable ring_band 0.41
+    # n-well past an n-tap (nwell.7 asks 0.18)
+    variable nwell_tap_enclosure 0.18
+    # The contacts keep their spacing (licon 0.17 um, mcon 0.19 um) at any
+    # side of 1 um or more only from this pitch up.
+    variable ring_pitch_least 0.5
 }

@@ -254,13 +254,6 @@ proc transmission_gate::place {devices plan} {
 
 # wire
 
-proc transmission_gate::via1 {x y} {
-    set pad [expr {$rules::via1_size + 2 * $rules::via1_reach}]
-    helpers::square metal1 $x $y $pad
-    helpers::square metal2 $x $y $pad
-    helpers::square via1 $x $y $rules::via1_size
-}
-
 # Each rail covers a row of the generator's gate pads, which are under the
 # metal 1 minimum area on their own.
 proc transmission_gate::wire_gates {shapes plan} {
@@ -317,10 +310,10 @@ proc transmission_gate::wire_straps {shapes plan nf} {
         for {set k 0} {$k <= $nf} {incr k} {
             set x [expr {$cx0 + $contact / 2.0 + $k * $pitch}]
             if {$k % 2 == 0} {
-                transmission_gate::via1 $x $y_a
+                helpers::via1 $x $y_a
                 set last_a [expr {max($last_a, $x)}]
             } else {
-                transmission_gate::via1 $x $y_b
+                helpers::via1 $x $y_b
                 set first_b [expr {min($first_b, $x)}]
             }
         }
@@ -405,9 +398,9 @@ proc transmission_gate::wire_inverter {shapes plan gates supplies} {
         [expr {$ip_source + $column_half}] $supply_y1
 
     # output to the pfet gates
-    transmission_gate::via1 $in_drain $in_middle
-    transmission_gate::via1 $ip_drain $ip_middle
-    transmission_gate::via1 $x_gate $ip_middle
+    helpers::via1 $in_drain $in_middle
+    helpers::via1 $ip_drain $ip_middle
+    helpers::via1 $x_gate $ip_middle
     helpers::rect metal2 [expr {$in_drain - $strap_half}] $in_middle \
         [expr {$in_drain + $strap_half}] $ip_middle
     helpers::rect metal2 $x_gate [expr {$ip_middle - $strap_half}] \
