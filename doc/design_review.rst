@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table tracks the cases of the design review of the architecture, its second review, a later reading of the plan and the specification, and the review of the K3 bank change. Each row names the test or run that covers it. Where that part is not built yet, the row names the part of the plan that will cover it and the pending row that keeps it open.
+This table tracks the cases of the design review of the architecture, its second review, a later reading of the plan and the specification and the review of the K3 bank change, together with the matters that the second review left to the designers. Each row names the test or run that covers it. Where that part is not built yet, the row names the part of the plan that will cover it and the pending row that keeps it open.
 
 First review
 ------------
@@ -178,3 +178,25 @@ These cases came from a hand calculation and a linear model of the biquad.
      - minor
      - Both figures are stated.
      - The ``k3-design-span`` case of the trim-span test, which compares code 0 with the hand calculation 2/117 over 0.0217 at the three cap corners and the distance from the untrimmed code with 19%, 21% and 23%.
+
+Left to the designers
+---------------------
+
+The second review named five matters that no reviewer covered and left them to the designers and to the faults themselves. This table keeps them with what covers each so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - matter
+     - covered by
+   * - Phase margin at transistor level with layout parasitics
+     - The OTA's ``phase_margin`` row on its extracted layout (pending ``ota:spec:phase_margin``).
+   * - Size of the charge injection
+     - Not covered yet. The fit's constant term takes up the offset that injection leaves, and the calibrate bench is pending (``unbuilt:bench:calibrate``).
+   * - Bandgap start-up and the headroom of its OTA
+     - Not covered yet (pending ``bandgap:spec:run`` and ``unbuilt:cell:bandgap``).
+   * - The VCM buffer driving the switched load
+     - Not covered yet (pending ``unbuilt:cell:bandgap``).
+   * - Whether the DRC, LVS and ring fault patches fail their checks
+     - ``mim_spacing`` fails drc and ``ring_gap`` fails the ring-continuity check in ``signoff run signoff/primitives.toml``, whose faults check plants each in a copy and requires the named failure. ``ring_gap`` leaves the left side out of every ring of the pair, mirror and ring cells. The LVS fault ``switch_open`` waits for the biquad layout (pending ``unbuilt:fault:switch_open``), and the OTA's own ring gets ``ring_gap`` with the OTA (pending ``unbuilt:fault:ring_gap_ota``).
