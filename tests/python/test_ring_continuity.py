@@ -176,7 +176,9 @@ class RingContinuity(unittest.TestCase):
 
     def test_garbled_layout_fails(self):
         """A text file named .gds stops the check with a message."""
-        path = CASES / "garbled.gds"
+        # The repository keeps no .gds, so the text goes into one here.
+        path = self.folder / "garbled.gds"
+        path.write_bytes((CASES / "garbled_layout.txt").read_bytes())
         result = self.check(path, CASES / "ptap.rings")
         self.assertEqual(result.returncode, 2)
         self.assertIn(f"{path}: not a GDS file", result.stderr)
