@@ -106,10 +106,6 @@ proc cascode_mirror::tap {branch} {
     string map {OUT MID} $branch
 }
 
-proc cascode_mirror::rail {type} {
-    expr {[string match n* $type] ? "VSS" : "VDD"}
-}
-
 proc cascode_mirror::draw {parameters} {
     variable shape [cascode_mirror::frame]
     set type [dict get $parameters type]
@@ -135,7 +131,7 @@ proc cascode_mirror::draw {parameters} {
     set inner [list [expr {$x0 - $side}] [expr {$y0 - $clearance}] [expr {$x1 + $side}] \
         [expr {$y - $step / 2.0 + $clearance}]]
     set tap [expr {[string match n* $type] ? "p" : "n"}]
-    set rail [cascode_mirror::rail $type]
+    set rail [guard_ring::net $tap]
     set sides [guard_ring::ring $rail $tap {*}$inner $rules::ring_pitch_least]
 
     # wiring

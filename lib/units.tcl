@@ -169,7 +169,8 @@ proc units::interleave {counts} {
 
     # Pairs go from the ends inward, each to the group with most pairs left.
     # A tie goes to a group other than the last one placed, and then by name,
-    # so the order in which the groups are listed does not matter.
+    # so the order in which the groups are listed does not matter here or
+    # for the odd units below.
     set pairs [dict create]
     dict for {name count} $counts {
         dict set pairs $name [expr {$count / 2}]
@@ -193,9 +194,9 @@ proc units::interleave {counts} {
         set previous $best
     }
 
-    # odd units in the middle
-    dict for {name count} $counts {
-        if {$count % 2} {
+    # odd units in the middle, by name
+    foreach name [lsort [dict keys $counts]] {
+        if {[dict get $counts $name] % 2} {
             lset slots $left $name
             incr left
         }
@@ -212,8 +213,11 @@ proc units::offsets {row} {
     set k 0
     foreach name $row {
         if {$name ne ""} {
+            if {![dict exists $sums $name]} {
+                dict set sums $name 0.0
+            }
             dict incr counts $name
-            dict set sums $name [expr {[expr {[dict exists $sums $name] ? [dict get $sums $name] : 0}] + $k - $middle}]
+            dict set sums $name [expr {[dict get $sums $name] + $k - $middle}]
         }
         incr k
     }

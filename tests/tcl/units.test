@@ -30,4 +30,8 @@ test offsets-two-odd-groups {two odd groups cannot both sit in the middle} -body
     units::offsets [units::interleave {A 1 B 1}]
 } -result {A -0.5 B 0.5}
 
+test interleave-odd-either-order {odd units take the middle by name, whichever group is listed first} -body {
+    list [units::interleave {B 3 A 1}] [units::interleave {A 1 B 3}]
+} -result {{B A B B} {B A B B}}
+
 cleanupTests
