@@ -5,12 +5,14 @@ CAPACITOR_ARRAYS := $(shell tclsh lib/names.tcl capacitor_array)
 DIFFERENTIAL_PAIRS := $(shell tclsh lib/names.tcl differential_pair)
 CASCODE_MIRRORS := $(shell tclsh lib/names.tcl cascode_mirror)
 GUARD_RINGS := $(shell tclsh lib/names.tcl guard_ring)
-RINGED := $(DIFFERENTIAL_PAIRS) $(CASCODE_MIRRORS) $(GUARD_RINGS)
+TRANSISTORS := $(shell tclsh lib/names.tcl transistor)
+BLOCKS := ota bias_network
+RINGED := $(DIFFERENTIAL_PAIRS) $(CASCODE_MIRRORS) $(GUARD_RINGS) $(TRANSISTORS) $(BLOCKS)
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all cells transmission_gate capacitor_array differential_pair cascode_mirror guard_ring rings test clean
+.PHONY: all cells transmission_gate capacitor_array differential_pair cascode_mirror guard_ring transistor rings test clean
 
-all: cells
+all: cells blocks
 
 cells: $(CELLS:%=build/gds/%.gds)
 
@@ -23,6 +25,8 @@ differential_pair: $(DIFFERENTIAL_PAIRS:%=build/gds/%.gds)
 cascode_mirror: $(CASCODE_MIRRORS:%=build/gds/%.gds)
 
 guard_ring: $(GUARD_RINGS:%=build/gds/%.gds)
+
+transistor: $(TRANSISTORS:%=build/gds/%.gds)
 
 # Every cell of a generator that draws rings must have declared them, so a
 # missing declaration fails like an open ring.
@@ -38,8 +42,33 @@ build/gds/%.gds: $(LIBRARY)
 	CELL=$* $(MAGIC) lib/build.tcl > build/log/$*.log 2>&1 || (tail -20 build/log/$*.log; exit 1)
 	@test -s $@ || (tail -20 build/log/$*.log; exit 1)
 
-test: cells
+test: cells blocks
 	bash tests/run
 
 clean:
 	rm -rf build
+
+# blocks
+OTA_CELLS := pair_plvt_w7_l0p6_f56_abba_d2 mirror_p_w7_l0p5_p_w7_l0p5_i0c0_o18c18_d2 \
+    mirror_n_w7_l1_nlvt_w7_l1_i0c0_o6c2_6c2_taps_d2 mirror_p_w7_l0p35_p_w7_l0p5_i1c3_o1c3_d2
+BIAS_NETWORK_CELLS := mirror_n_w7_l1_nlvt_w7_l1_i1c2_o1c2_1c2_d2 mirror_p_w7_l0p5_p_w7_l0p5_i2c2_o2c2_d2 \
+    mos_n_w7_l6_u1_diode_d2 mos_p_w7_l4_u1_diode_d2 mos_n_w1_l1_u1_d2 \
+    mos_n_w7_l4_u2_capacitor_d0 mos_p_w7_l4_u2_capacitor_d0
+
+.PHONY: blocks ota bias_network
+
+blocks: $(BLOCKS:%=build/gds/%.gds)
+
+ota: build/gds/ota.gds
+
+bias_network: build/gds/bias_network.gds
+
+build/gds/ota.gds: $(OTA_CELLS:%=build/gds/%.gds)
+
+build/gds/bias_network.gds: $(BIAS_NETWORK_CELLS:%=build/gds/%.gds)
+
+$(BLOCKS:%=build/gds/%.gds): build/gds/%.gds: blocks/ota/%.tcl
+	@mkdir -p build/gds build/mag build/log
+	rm -f build/gds/$*.gds build/mag/$*.mag build/rings/$*.rings
+	$(MAGIC) blocks/ota/$*.tcl > build/log/$*.log 2>&1 || (tail -20 build/log/$*.log; exit 1)
+	@test -s $@ || (tail -20 build/log/$*.log; exit 1)

@@ -1,5 +1,5 @@
 cascoded PMOS load of the OTA
-xload in out cbp vdd mirror_p_w7_l0p35_p_w7_l0p5_i3c3_o3c3_d2
+xload in out cbp vdd mirror_p_w7_l0p35_p_w7_l0p5_i1c3_o1c3_d2
 xcbp cbp cbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=4 m=2
 vdd vdd 0 {vdd}
 iin in 0 15u

@@ -1,6 +1,6 @@
 folding sinks of the OTA, with the input pair on their folding nodes
 xbias vgn to_pmos to_cbp cbn 0 mirror_n_w7_l1_nlvt_w7_l1_i1c2_o1c2_1c2_d2
-xsink vgn out1 out2 mid1 mid2 cbn 0 mirror_n_w7_l1_nlvt_w7_l1_i0c0_o6c3_6c3_taps_d2
+xsink vgn out1 out2 mid1 mid2 cbn 0 mirror_n_w7_l1_nlvt_w7_l1_i0c0_o6c2_6c2_taps_d2
 xpair fold1 fold2 vcm vcm tail tail pair_plvt_w7_l0p6_f56_abba_d2
 xcbn cbn cbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=6 m=2
 vdd vdd 0 {vdd}

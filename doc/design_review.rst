@@ -39,7 +39,7 @@ First review
      - The bias current follows the poly resistor of the bandgap and ngspice drops its temperature coefficient, so the fast hot corner draws far more than simulated.
      - serious
      - The specification gives each corner its own IBIAS, every bench feeds ``{ibias}``, and the bandgap trims its output current into the window.
-     - The locked corners carry ``ibias``. The supply rows of the OTA and the biquad and the bandgap's ``bias_current`` row are pending until those blocks exist.
+     - The locked corners carry ``ibias``, and every OTA bench feeds IBIAS with it. The OTA's ``supply_current`` row is met at every corner of ``signoff run signoff/ota.toml``, at most 131.4 uA at ff_cold against 135 uA. The biquad's supply row and the bandgap's ``bias_current`` row are pending until those blocks exist.
    * - R6
      - The response of a 0.15 V impulse is about 3 mV, where 30 uV of sample error moves Q by 12%.
      - serious
@@ -64,7 +64,7 @@ First review
      - A 45 MHz OTA left about 2.1% of settling error in the phase-2 cascade.
      - serious
      - The whole phase is held to 0.5% and the OTA alone to 0.3%, with more OTA current.
-     - The ``settling`` row of signoff/ota.toml at every corner (pending ``ota:spec:settling``).
+     - The ``settling`` row of signoff/ota.toml, met at every corner on the extracted OTA, at most 0.213% at ss_hot. The whole phase with the K2 switches is pending with the biquad (``unbuilt:cell:sc_biquad``).
    * - R11
      - Switched-capacitor noise alone is about 79% of the output noise row.
      - minor
@@ -92,7 +92,7 @@ Second review
      - With IBIAS at 7.5 uA the slow hot corner missed the settling row, and enough current there broke the supply row at the fast corners.
      - serious
      - The bandgap trims its output current, and the window narrows to 9 uA to 11 uA.
-     - The ``settling`` row at ``ss_hot`` and the supply row at the fast corners (pending).
+     - The OTA's ``settling`` row at ss_hot, 0.213% at 9 uA of IBIAS, and its ``supply_current`` row at the fast corners, 131.4 uA at 11 uA, both met in ``signoff run signoff/ota.toml`` on the extracted layout.
    * - S3
      - The bandgap and its VCM buffer were missing from the current budget.
      - minor
@@ -102,7 +102,7 @@ Second review
      - The 0.5% settling budget was given to the OTA alone and to the whole phase at once.
      - minor
      - The OTA alone is held to 0.3%, the whole phase to 0.5%.
-     - The ``settling`` row of signoff/ota.toml (pending ``ota:spec:settling``).
+     - The ``settling`` row of signoff/ota.toml, which reproduces the integrator with the OTA alone and is met at every corner, at most 0.213%.
    * - S5
      - At the low cap corner the K3 bank's full code reached only +11.7% of the ideal K3.
      - minor
@@ -137,7 +137,7 @@ These cases came from reading the plan and the specification, without simulation
      - Each process corner carries one IBIAS, 9 uA at the slow ones, while the bandgap may hand a slow die up to 11 uA, where its stacked devices have less headroom.
      - serious
      - signoff/ota.toml adds the corners ``ss_cold_ibias_high`` and ``ss_hot_ibias_high`` at 11 uA, and signoff/sc_biquad.toml adds rows for f0, peak gain and Q after trim at the slow corners with IBIAS at 11 uA, under the same limits.
-     - Those corners and rows, pending until the OTA and the biquad are built.
+     - The two corners run every row of signoff/ota.toml, and the OTA meets each row there that it meets at the other corners. The biquad's rows are pending until it is built.
 
 Review of the K3 bank change
 ----------------------------
@@ -157,7 +157,7 @@ These cases came from a hand calculation and a linear model of the biquad.
      - The OTA's 0.3% settling row at the slow hot corner needs 130 uA to 160 uA an OTA by scaling the feasibility design, which puts the fast corners over the 400 uA supply row once the bandgap is counted.
      - serious
      - No row is eased. The supply row is binding, so where both cannot be met the supply row is met and the settling row stays listed with its best figure and three attempts.
-     - The ``settling`` and ``supply_current`` rows of signoff/ota.toml at five corners and the ``supply_current`` row of signoff/sc_biquad.toml (pending ``ota:spec:settling``, ``ota:spec:supply_current`` and ``sc_biquad:spec:supply_current``).
+     - The ``settling`` and ``supply_current`` rows of signoff/ota.toml, both met at every corner on the extracted OTA (0.213% at ss_hot, 131.4 uA at ff_cold), with 90 uA of tail and 15 uA a branch at 10 uA of IBIAS. The ``supply_current`` row of signoff/sc_biquad.toml is pending (``sc_biquad:spec:supply_current``).
    * - T2
      - A window of 10% on untrimmed Q has no margin on the clean design, whose reference deck gave +10%. A clean design failing it would leave the halved-K3 fault unjudged.
      - serious
@@ -191,7 +191,7 @@ The second review named five matters that no reviewer covered and left them to t
    * - matter
      - covered by
    * - Phase margin at transistor level with layout parasitics
-     - The OTA's ``phase_margin`` row on its extracted layout (pending ``ota:spec:phase_margin``).
+     - The OTA's ``phase_margin`` row on its extracted layout, met at every corner, at least 61.0 degrees at ss_hot_ibias_high. The first drawn OTA had 56.3 degrees there against 65 to 68 on its schematic, and the folding cascodes and load mirror devices were cut to two units and one unit a side to meet it.
    * - Size of the charge injection
      - Not covered yet. The fit's constant term takes up the offset that injection leaves, and the calibrate bench is pending (``unbuilt:bench:calibrate``).
    * - Bandgap start-up and the headroom of its OTA
@@ -199,4 +199,4 @@ The second review named five matters that no reviewer covered and left them to t
    * - The VCM buffer driving the switched load
      - Not covered yet (pending ``unbuilt:cell:bandgap``).
    * - Whether the DRC, LVS and ring fault patches fail their checks
-     - ``mim_spacing`` fails drc and ``ring_gap`` fails the ring-continuity check in ``signoff run signoff/primitives.toml``, whose faults check plants each in a copy and requires the named failure. ``ring_gap`` leaves the left side out of every ring of the pair, mirror and ring cells. The LVS fault ``switch_open`` waits for the biquad layout (pending ``unbuilt:fault:switch_open``), and the OTA's own ring gets ``ring_gap`` with the OTA (pending ``unbuilt:fault:ring_gap_ota``).
+     - ``mim_spacing`` fails drc and ``ring_gap`` fails the ring-continuity check in ``signoff run signoff/primitives.toml``, whose faults check plants each in a copy and requires the named failure. ``ring_gap`` leaves the left side out of every ring of the pair, mirror and ring cells. ``ring_gap_ota`` erases the left side of the OTA's outer ring and fails the ring-continuity check in ``signoff run signoff/ota.toml``. The LVS fault ``switch_open`` waits for the biquad layout (pending ``unbuilt:fault:switch_open``).

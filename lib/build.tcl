@@ -30,19 +30,6 @@ if {[catch {${generator}::draw $checked} report]} {
 set channel [open build/reports/$wanted.txt w]
 puts -nonewline $channel $report
 close $channel
-file delete build/rings/$wanted.rings
-if {[llength $guard_ring::declared]} {
-    file mkdir build/rings
-    set channel [open build/rings/$wanted.rings w]
-    foreach ring $guard_ring::declared {
-        puts $channel $ring
-    }
-    close $channel
-}
-select top cell
-set here [pwd]
-cd build/mag
-save $wanted
-cd $here
-gds write build/gds/$wanted.gds
+guard_ring::write $wanted
+helpers::write_views $wanted
 quit -noprompt

@@ -17,11 +17,18 @@ lappend cells {differential_pair {type nfet_01v8 w 4 l 1 fingers 8 pattern ABBA 
 
 # cascoded mirrors, for the OTA's folding sinks, tail source and load, and
 # for the bias network's n and p reference mirrors
-lappend cells {cascode_mirror {type nfet_01v8 w 7 l 1 ctype nfet_01v8_lvt cw 7 cl 1 input {0 0} outputs {{6 3} {6 3}} taps 1}}
+lappend cells {cascode_mirror {type nfet_01v8 w 7 l 1 ctype nfet_01v8_lvt cw 7 cl 1 input {0 0} outputs {{6 2} {6 2}} taps 1}}
 lappend cells {cascode_mirror {type pfet_01v8 w 7 l 0.5 ctype pfet_01v8 cw 7 cl 0.5 input {0 0} outputs {{18 18}}}}
-lappend cells {cascode_mirror {type pfet_01v8 w 7 l 0.35 ctype pfet_01v8 cw 7 cl 0.5 input {3 3} outputs {{3 3}}}}
+lappend cells {cascode_mirror {type pfet_01v8 w 7 l 0.35 ctype pfet_01v8 cw 7 cl 0.5 input {1 3} outputs {{1 3}}}}
 lappend cells {cascode_mirror {type nfet_01v8 w 7 l 1 ctype nfet_01v8_lvt cw 7 cl 1 input {1 2} outputs {{1 2} {1 2}}}}
 lappend cells {cascode_mirror {type pfet_01v8 w 7 l 0.5 ctype pfet_01v8 cw 7 cl 0.5 input {2 2} outputs {{2 2}}}}
+
+# single transistors, for the bias network's diodes, decoupling and start-up
+lappend cells {transistor {type nfet_01v8 w 7 l 6 units 1 dummies 2 connect diode}}
+lappend cells {transistor {type pfet_01v8 w 7 l 4 units 1 dummies 2 connect diode}}
+lappend cells {transistor {type nfet_01v8 w 7 l 4 units 2 dummies 0 connect capacitor}}
+lappend cells {transistor {type pfet_01v8 w 7 l 4 units 2 dummies 0 connect capacitor}}
+lappend cells {transistor {type nfet_01v8 w 1 l 1 units 1 dummies 2 connect device}}
 
 # guard rings
 lappend cells {guard_ring {tap p width 6 height 4}}

@@ -88,6 +88,21 @@ proc guard_ring::ring {name tap x0 y0 x1 y1 pitch} {
     return $sides
 }
 
+# Writes the rings that a cell declared for the ring-continuity check, and
+# leaves no file for a cell that declared none.
+proc guard_ring::write {cell} {
+    variable declared
+    file delete build/rings/$cell.rings
+    if {[llength $declared]} {
+        file mkdir build/rings
+        set channel [open build/rings/$cell.rings w]
+        foreach ring $declared {
+            puts $channel $ring
+        }
+        close $channel
+    }
+}
+
 # Contact centres on the band's centre line, with one at every corner and
 # the rest spread evenly, so that no two neighbours are more than the pitch
 # apart once snapped to the grid.

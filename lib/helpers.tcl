@@ -118,3 +118,87 @@ proc helpers::via2 {x y} {
     helpers::square metal3 $x $y [expr {$rules::via2_size + 2 * $rules::via2_m3_reach}]
     helpers::square via2 $x $y $rules::via2_size
 }
+
+proc helpers::via3 {x y} {
+    helpers::square metal3 $x $y [expr {$rules::via3_size + 2 * $rules::via3_m3_reach}]
+    helpers::square metal4 $x $y [expr {$rules::via3_size + 2 * $rules::via3_m4_reach}]
+    helpers::square via3 $x $y $rules::via3_size
+}
+
+# blocks
+# A block reads its cells from build/mag, and reads them from there as its
+# working folder, so that the saved block names no folder for them.
+proc helpers::place {cell x y {transform ""} {use ""}} {
+    set x [helpers::snap $x]
+    set y [helpers::snap $y]
+    set here [pwd]
+    cd build/mag
+    set failed [catch {getcell $cell child 0um 0um parent ${x}um ${y}um {*}$transform} report]
+    cd $here
+    if {$failed} {
+        error "helpers: cannot place $cell: $report"
+    }
+    if {$use ne ""} {
+        identify $use
+    }
+    dict create cell $cell x $x y $y transform $transform
+}
+
+# A cell's bounding box, from a use at the origin that is then removed.
+proc helpers::measure {cell} {
+    helpers::place $cell 0 0
+    set box [lmap value [box values] {helpers::snap [magic::i2u $value]}]
+    delete
+    return $box
+}
+
+# Where a point of a placed cell lies in the parent. Transforms are Magic's
+# names, v for upside down and h for mirrored left to right.
+proc helpers::placed_point {placed x y} {
+    set ox [dict get $placed x]
+    set oy [dict get $placed y]
+    switch [dict get $placed transform] {
+        "" {list [expr {$ox + $x}] [expr {$oy + $y}]}
+        v {list [expr {$ox + $x}] [expr {$oy - $y}]}
+        h {list [expr {$ox - $x}] [expr {$oy + $y}]}
+        180 {list [expr {$ox - $x}] [expr {$oy - $y}]}
+        default {error "helpers: transform \"[dict get $placed transform]\" is not one of v h 180"}
+    }
+}
+
+# A port of a placed cell as its layer and box in the parent. Magic finds a
+# label only in a window, so the label is read from the cell's file.
+proc helpers::placed_port {placed name} {
+    set cell [dict get $placed cell]
+    set channel [open [file join build mag $cell.mag]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set scale 0.01
+    foreach line $lines {
+        switch [lindex $line 0] {
+            magscale {
+                set scale [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
+            }
+            rlabel {
+                if {[lindex $line end] ne $name} {
+                    continue
+                }
+                lassign $line - layer x0 y0 x1 y1
+                lassign [helpers::placed_point $placed [expr {$x0 * $scale}] [expr {$y0 * $scale}]] ax ay
+                lassign [helpers::placed_point $placed [expr {$x1 * $scale}] [expr {$y1 * $scale}]] bx by
+                return [list $layer [helpers::snap [expr {min($ax, $bx)}]] [helpers::snap [expr {min($ay, $by)}]] \
+                    [helpers::snap [expr {max($ax, $bx)}]] [helpers::snap [expr {max($ay, $by)}]]]
+            }
+        }
+    }
+    error "helpers: $cell has no port $name"
+}
+
+proc helpers::write_views {name} {
+    select top cell
+    set here [pwd]
+    cd build/mag
+    save $name
+    cd $here
+    gds write build/gds/$name.gds
+}

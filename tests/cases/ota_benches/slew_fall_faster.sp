@@ -1,0 +1,3 @@
+follower output that rises at 15 V/us and falls at 20 V/us
+vout out 0 pwl(0 0.4 10n 0.4 30n 0.7 510n 0.7 525n 0.4 1000n 0.4)
+.end

@@ -43,13 +43,13 @@ The cells are those of the OTA and of the bias network that feeds it. The OTA is
 
 | cell | use | units, mirror and cascode | size |
 |---|---|---|---|
-| mirror_n_w7_l1_nlvt_w7_l1_i0c0_o6c3_6c3_taps_d2 | the OTA's folding sinks, 60 uA each, with their low-threshold folding cascodes | 6 and 3 a side | 46.11 um by 19.21 um |
+| mirror_n_w7_l1_nlvt_w7_l1_i0c0_o6c2_6c2_taps_d2 | the OTA's folding sinks, 60 uA each, with their low-threshold folding cascodes | 6 and 2 a side | 46.11 um by 19.21 um |
 | mirror_p_w7_l0p5_p_w7_l0p5_i0c0_o18c18_d2 | the OTA's tail source, 90 uA | 18 and 18 | 45.31 um by 18.57 um |
-| mirror_p_w7_l0p35_p_w7_l0p5_i3c3_o3c3_d2 | the OTA's load, 15 uA a side | 3 and 3 a branch | 19.63 um by 19.66 um |
+| mirror_p_w7_l0p35_p_w7_l0p5_i1c3_o1c3_d2 | the OTA's load, 15 uA a side | 1 and 3 a branch | 19.63 um by 19.66 um |
 | mirror_n_w7_l1_nlvt_w7_l1_i1c2_o1c2_1c2_d2 | the bias network's n reference, from IBIAS to the p reference and the CBP diode | 1 and 2 a branch | 27.27 um by 20.30 um |
 | mirror_p_w7_l0p5_p_w7_l0p5_i2c2_o2c2_d2 | the bias network's p reference, to the CBN diode | 2 and 2 a branch | 15.35 um by 19.66 um |
 
-The folding cascodes carry only the branch's 15 uA, so they have half the sink's units and run at the input cascode's density of 5 uA a unit. In the n reference mirror each branch has a single mirror unit, so its three branches' centroids lie one pitch apart, as the build report gives.
+The folding cascodes carry only the branch's 15 uA in two units, 7.5 uA a unit against the reference cascode's 5 uA. Their gate capacitance sits on the folding node, whose pole sets the OTA's phase margin, and the higher density costs about 0.7% of sink current. The load's mirror devices are one unit a side for the same reason, since their gates load the mirror's input node, and its cascodes keep three units at the tail's density of 5 uA a unit. In the n reference mirror each branch has a single mirror unit, so its three branches' centroids lie one pitch apart, as the build report gives.
 
 ## Budgets behind the rows
 
@@ -57,18 +57,18 @@ The OTA's core at 120 uA scales to 132 uA at the fast corners' 11 uA of IBIAS, 2
 
 ## Characterisation
 
-Each figure is from `signoff run signoff/primitives.toml` on the extracted layouts at the commit that last changed this page, the worst over the five corners. The benches feed the input branches from ideal currents and make the cascode biases with kit diodes (nfet 7 um by 6 um twice for CBN, pfet 7 um by 4 um twice for CBP, each at 10 uA) in place of the bias network, which is not drawn yet. The output resistance is the change of voltage over the change of current between 25 mV below and above the output voltage.
+Each figure is from `signoff run signoff/primitives.toml` on the extracted layouts at the commit that last changed this page, the worst over the five corners. The benches feed the input branches from ideal currents and make the cascode biases with kit diodes (nfet 7 um by 6 um twice for CBN, pfet 7 um by 4 um twice for CBP, each at 10 uA) in place of the bias network's own diodes. The output resistance is the change of voltage over the change of current between 25 mV below and above the output voltage.
 
 | row | bench | output at | limit | worst | corner |
 |---|---|---|---|---|---|
-| sink_ratio_error | bench/mirror_sink.sp, with the OTA's input pair on the folding nodes and 90 uA of tail | 0.40 V | within 2% | -0.11% | ss_cold |
-| sink_rout | the same | 0.40 V | at least 3.1 MOhm | 1.67 MOhm (not met) | ff_hot |
+| sink_ratio_error | bench/mirror_sink.sp, with the OTA's input pair on the folding nodes and 90 uA of tail | 0.40 V | within 2% | -0.74% | ss_hot |
+| sink_rout | the same | 0.40 V | at least 3.1 MOhm | 1.65 MOhm (not met) | ff_hot |
 | bias_pmos_ratio_error | the same, n reference mirror | 0.8 V below the supply | within 2% | 0.16% | ff_cold |
 | bias_cbp_ratio_error | the same, n reference mirror | 0.25 V | within 2% | -0.69% | ff_hot |
 | tail_ratio_error | bench/mirror_tail.sp | 0.45 V below the supply | within 2% | -0.12% | ss_cold |
 | tail_rout | the same | 0.45 V below the supply | at least 0.33 MOhm | 1.17 MOhm | ff_hot |
 | bias_cbn_ratio_error | the same, p reference mirror | 0.6 V | within 2% | 0.07% | ff_hot |
-| load_ratio_error | bench/mirror_load.sp | 0.70 V | within 2% | 0.11% | ff_hot |
+| load_ratio_error | bench/mirror_load.sp | 0.70 V | within 2% | 0.09% | ff_hot |
 | load_rout | the same | 0.70 V | at least 3.1 MOhm | 28.6 MOhm | ss_cold |
 
-The folding sink misses its output resistance at every corner, from 1.67 MOhm to 2.33 MOhm. At 0.40 V its low-threshold cascode keeps only about 0.2 V across it, where its output conductance rises. The row stays in signoff/pending, and the cure lies in the OTA's output stage.
+The folding sink misses its output resistance at every corner, from 1.65 MOhm to 2.23 MOhm. At 0.40 V its low-threshold cascode keeps only about 0.2 V across it, where its output conductance rises. The row stays in signoff/pending, and the OTA misses its output range for the same cause (see the OTA's datasheet).

@@ -4,7 +4,7 @@
 
 The pair is two matched transistors A and B with a common source, drawn as one row of two-finger units inside a guard ring. Each unit shares its drain column between its two fingers and has its sources at both ends, so every source column of the row belongs to the common source. The units follow the interdigitation pattern, ABBA by default, repeated until each device has its fingers, and a dummy unit stands at each end of the row. The dummies' sources and drains join S and their gates join the body B, so they are off.
 
-Three metal 2 straps cross the contact columns, S in the middle, D1 below it and D2 above it. The gate pads of A face up and those of B face down, and each row of pads is joined by a metal 1 rail with a metal 2 line of its own. Every line runs out through the ring on both sides. A p-channel pair sits in an n-tap ring whose well covers the whole pair, and an n-channel pair in a p-tap ring. The ring is the body B.
+Three metal 2 straps cross the contact columns, S in the middle, D1 below it and D2 above it, a quarter of the column apart rather than at the least metal 2 spacing. On the OTA's pair this took 10 fF off the 60 fF that the extraction gives between each drain and the common source, most of which lies between the contact columns. The gate pads of A face up and those of B face down, and each row of pads is joined by a metal 1 rail with a metal 2 line of its own. Every line runs out through the ring on both sides. A p-channel pair sits in an n-tap ring whose well covers the whole pair, and an n-channel pair in a p-tap ring. The ring is the body B.
 
 The generator is lib/differential_pair.tcl and the subcircuits are in lib/differential_pair.spice. The row of units is drawn with the helpers in lib/units.tcl and the ring with the guard ring's procedure.
 
