@@ -35,10 +35,7 @@ proc cascode_mirror::check {parameters} {
         helpers::require_number cascode_mirror $key [dict get $merged $key] 0.35 4
     }
     foreach key {w l cw cl} {
-        set value [dict get $merged $key]
-        if {abs($value - [helpers::snap $value]) > 1e-9} {
-            error "cascode_mirror: parameter \"$key\" = $value is off the $rules::grid um grid"
-        }
+        helpers::require_on_grid cascode_mirror $key [dict get $merged $key]
     }
     helpers::require_integer cascode_mirror taps [dict get $merged taps] 0 1
     helpers::require_integer cascode_mirror dummies [dict get $merged dummies] 0 2

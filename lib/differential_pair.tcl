@@ -29,10 +29,7 @@ proc differential_pair::check {parameters} {
     helpers::require_integer differential_pair fingers [dict get $merged fingers] 2 64
     helpers::require_integer differential_pair dummies [dict get $merged dummies] 0 2
     foreach key {w l} {
-        set value [dict get $merged $key]
-        if {abs($value - [helpers::snap $value]) > 1e-9} {
-            error "differential_pair: parameter \"$key\" = $value is off the $rules::grid um grid"
-        }
+        helpers::require_on_grid differential_pair $key [dict get $merged $key]
     }
 
     # pattern

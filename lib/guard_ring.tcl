@@ -20,10 +20,7 @@ proc guard_ring::check {parameters} {
         error "guard_ring: parameter \"tap\" is \"[dict get $merged tap]\", not p or n"
     }
     foreach key {width height pitch} {
-        set value [dict get $merged $key]
-        if {abs($value - [helpers::snap $value]) > 1e-9} {
-            error "guard_ring: parameter \"$key\" = $value is off the $rules::grid um grid"
-        }
+        helpers::require_on_grid guard_ring $key [dict get $merged $key]
     }
     return $merged
 }

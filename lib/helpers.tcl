@@ -27,6 +27,12 @@ proc helpers::require_number {generator key value minimum maximum} {
     }
 }
 
+proc helpers::require_on_grid {generator key value} {
+    if {abs($value - [helpers::snap $value]) > 1e-9} {
+        error "$generator: parameter \"$key\" = $value is off the $rules::grid um grid"
+    }
+}
+
 proc helpers::require_integer {generator key value minimum maximum} {
     if {![string is integer -strict $value]} {
         error "$generator: parameter \"$key\" is not a whole number: \"$value\""
@@ -142,6 +148,22 @@ proc helpers::place {cell x y {transform ""} {use ""}} {
         identify $use
     }
     dict create cell $cell x $x y $y transform $transform
+}
+
+# The height of a port's middle, from its layer and box.
+proc helpers::middle {port} {
+    lassign $port - - y0 - y1
+    expr {($y0 + $y1) / 2.0}
+}
+
+proc helpers::vertical {layer x y0 y1 width} {
+    set half [expr {$width / 2.0}]
+    helpers::rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+}
+
+proc helpers::horizontal {layer x0 x1 y width} {
+    set half [expr {$width / 2.0}]
+    helpers::rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
 }
 
 # A cell's bounding box, from a use at the origin that is then removed.

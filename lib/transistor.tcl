@@ -28,10 +28,7 @@ proc transistor::check {parameters} {
     helpers::require_integer transistor units [dict get $merged units] 1 32
     helpers::require_integer transistor dummies [dict get $merged dummies] 0 2
     foreach key {w l} {
-        set value [dict get $merged $key]
-        if {abs($value - [helpers::snap $value]) > 1e-9} {
-            error "transistor: parameter \"$key\" = $value is off the $rules::grid um grid"
-        }
+        helpers::require_on_grid transistor $key [dict get $merged $key]
     }
     set connect [dict get $merged connect]
     if {$connect ni {device diode capacitor}} {

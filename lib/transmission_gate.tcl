@@ -18,9 +18,7 @@ proc transmission_gate::check {parameters} {
     helpers::require_integer transmission_gate nf [dict get $merged nf] 1 32
     helpers::require_integer transmission_gate inverter [dict get $merged inverter] 0 1
     set l [dict get $merged l]
-    if {abs($l - [helpers::snap $l]) > 1e-9} {
-        error "transmission_gate: parameter \"l\" = $l is off the $rules::grid um grid"
-    }
+    helpers::require_on_grid transmission_gate l $l
 
     # each finger carries two straps, one for A and one for B
     foreach key {wn wp} {

@@ -27,31 +27,16 @@ set band $rules::ring_band
 set well $rules::nwell_tap_enclosure
 set half [expr {$rules::via1_size / 2.0 + $rules::via1_reach}]
 
-proc middle {port} {
-    lassign $port - - y0 - y1
-    expr {($y0 + $y1) / 2.0}
-}
-
-proc vertical {layer x y0 y1} {
-    set half [expr {$::wire / 2.0}]
-    helpers::rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
-}
-
-proc horizontal {layer x0 x1 y {height 0}} {
-    set half [expr {($height ? $height : $::wire) / 2.0}]
-    helpers::rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
-}
-
 # A line of a placed cell carried out to x in metal 2 and up to metal 3
 # there. A via 2 on a line 0.14 um below the next shifts 0.03 um down, so
 # that its wider pad keeps the metal 2 space.
 proc tap {placed name x {shift 0}} {
     set port [helpers::placed_port $placed $name]
     lassign $port - x0 - x1
-    set y [middle $port]
+    set y [helpers::middle $port]
     set end [expr {$x < $x0 ? $x0 : $x1}]
     set reach [expr {$x < $x0 ? -0.2 : 0.2}]
-    horizontal metal2 $end [expr {$x + $reach}] $y [expr {2 * $::half}]
+    helpers::horizontal metal2 $end [expr {$x + $reach}] $y [expr {2 * $::half}]
     helpers::via2 $x [expr {$y + $shift}]
     expr {$y + $shift}
 }
@@ -105,7 +90,7 @@ proc outer {name} {
 # A line's metal 3 falls or rises at x to its net's track.
 proc land {net x y} {
     set y_track [dict get $::tracks $net]
-    vertical metal3 $x $y $y_track
+    helpers::vertical metal3 $x $y $y_track $::wire
     helpers::via3 $x $y_track
     lappend ::reach($net) $x
 }
@@ -240,8 +225,8 @@ helpers::rect metal1 $x [expr {$dy1 - $band}] [expr {$x + 2}] [expr {$sy0 + $ban
 land VGP $x_vgp [tap $reference_n OUT1 $x_vgp -0.03]
 land VGP $x_in [tap $reference_p IN $x_in]
 lassign [far_end $decouple_vgp G] - - - x_end
-set y [middle [helpers::placed_port $decouple_vgp G]]
-horizontal metal2 $x_end [expr {$x_vgp_far + 0.2}] $y [expr {2 * $half}]
+set y [helpers::middle [helpers::placed_port $decouple_vgp G]]
+helpers::horizontal metal2 $x_end [expr {$x_vgp_far + 0.2}] $y [expr {2 * $half}]
 helpers::via2 $x_vgp_far $y
 land VGP $x_vgp_far $y
 
@@ -251,7 +236,7 @@ tap $decouple_cbn G $x_cbn
 set y_top [tap $reference_p OUT $x_cbn]
 lassign [helpers::placed_port $reference_n CB] - - cy0 x_end cy1
 helpers::rect metal3 $x_end $cy0 [expr {$x_cbn + $wire / 2}] $cy1
-vertical metal3 $x_cbn $y_bottom $y_top
+helpers::vertical metal3 $x_cbn $y_bottom $y_top $wire
 helpers::via3 $x_cbn [dict get $tracks CBN]
 lappend reach(CBN) $x_cbn
 
@@ -261,7 +246,7 @@ tap $decouple_cbp G $x_cbp
 set y_top [tap $diode_cbp D $x_cbp]
 lassign [helpers::placed_port $reference_p CB] - - cy0 x_end cy1
 helpers::rect metal3 $x_end $cy0 [expr {$x_cbp + $wire / 2}] $cy1
-vertical metal3 $x_cbp $y_bottom $y_top
+helpers::vertical metal3 $x_cbp $y_bottom $y_top $wire
 helpers::via3 $x_cbp [dict get $tracks CBP]
 lappend reach(CBP) $x_cbp
 
@@ -269,8 +254,8 @@ lappend reach(CBP) $x_cbp
 land IBIAS $x_ibias [tap $reference_n IN $x_ibias]
 lassign [far_end $decouple_vgn G] - - - x_end
 set x [expr {$x_end + $track - 0.4}]
-set y [middle [helpers::placed_port $decouple_vgn G]]
-horizontal metal2 $x_end [expr {$x + 0.2}] $y [expr {2 * $half}]
+set y [helpers::middle [helpers::placed_port $decouple_vgn G]]
+helpers::horizontal metal2 $x_end [expr {$x + 0.2}] $y [expr {2 * $half}]
 helpers::via2 $x $y
 land IBIAS $x $y
 
@@ -280,30 +265,30 @@ land IBIAS $x $y
 lassign [far_end $start G] - - - x_end
 foreach {name net step} {G IBIAS 0.6 S CBN 1.8} {
     set x [expr {$x_end + $step}]
-    set y [middle [helpers::placed_port $start $name]]
-    horizontal metal2 $x_end [expr {$x + 0.2}] $y [expr {2 * $half}]
+    set y [helpers::middle [helpers::placed_port $start $name]]
+    helpers::horizontal metal2 $x_end [expr {$x + 0.2}] $y [expr {2 * $half}]
     helpers::via2 $x $y
     land $net $x $y
 }
 lassign [helpers::placed_port $start D] - x_end
 set x [expr {$x_end - 0.6}]
-set y [middle [helpers::placed_port $start D]]
-horizontal metal2 [expr {$x - 0.2}] $x_end $y [expr {2 * $half}]
+set y [helpers::middle [helpers::placed_port $start D]]
+helpers::horizontal metal2 [expr {$x - 0.2}] $x_end $y [expr {2 * $half}]
 helpers::via2 $x $y
 lassign [outer decouple_vgp] - y_ring
 set y_ring [expr {$y_ring + $band / 2.0}]
-vertical metal3 $x $y $y_ring
+helpers::vertical metal3 $x $y $y_ring $wire
 helpers::via2 $x $y_ring
 helpers::via1 [expr {$x + 0.5}] $y_ring
-horizontal metal2 $x [expr {$x + 0.5}] $y_ring [expr {2 * $half}]
+helpers::horizontal metal2 $x [expr {$x + 0.5}] $y_ring [expr {2 * $half}]
 
 # ports
 foreach net {CBN CBP VGP IBIAS} {
     set y [dict get $tracks $net]
     set xs [lsort -real $reach($net)]
-    horizontal metal4 [expr {[lindex $xs 0] - $wire / 2}] [expr {$x_port + $wire / 2}] $y
+    helpers::horizontal metal4 [expr {[lindex $xs 0] - $wire / 2}] [expr {$x_port + $wire / 2}] $y $wire
     helpers::via3 $x_port $y
-    horizontal metal3 $x_port $right $y
+    helpers::horizontal metal3 $x_port $right $y $wire
     helpers::pin $net metal3 [expr {$right - 0.5}] [expr {$y - $wire / 2}] $right [expr {$y + $wire / 2}]
 }
 

@@ -15,21 +15,6 @@ set wire 0.4
 set band $rules::ring_band
 set half [expr {$rules::via1_size / 2.0 + $rules::via1_reach}]
 
-proc middle {port} {
-    lassign $port - - y0 - y1
-    expr {($y0 + $y1) / 2.0}
-}
-
-proc vertical {layer x y0 y1} {
-    set half [expr {$::wire / 2.0}]
-    helpers::rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
-}
-
-proc horizontal {layer x0 x1 y {height 0}} {
-    set half [expr {($height ? $height : $::wire) / 2.0}]
-    helpers::rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
-}
-
 file mkdir build/gds build/mag
 cellname rename (UNNAMED) ota
 load ota
@@ -102,13 +87,13 @@ foreach side {-1 1} {
         helpers::via1 $x [expr {$side * $y_bus}]
     }
 }
-set y_source [middle [helpers::placed_port $pair S]]
+set y_source [helpers::middle [helpers::placed_port $pair S]]
 foreach x [list [expr {$bx0 + $band / 2.0}] [expr {$bx1 - $band / 2.0}]] {
     helpers::via1 $x $y_source
 }
 lassign [helpers::placed_port $tail OUT] - - - - y_strap
 foreach x {-18 -12 -6 0 6 12 18} {
-    vertical metal2 $x $y_bus $y_strap
+    helpers::vertical metal2 $x $y_bus $y_strap $wire
 }
 
 # folding nodes
@@ -120,14 +105,14 @@ foreach x {-18 -12 -6 0 6 12 18} {
 set tap 0.4
 set fall 0.8
 foreach {drain folding side} {D1 MID1 -1 D2 MID2 1} {
-    set y [expr {[middle [helpers::placed_port $pair $drain]] + $side * 0.03}]
+    set y [expr {[helpers::middle [helpers::placed_port $pair $drain]] + $side * 0.03}]
     set x_tap [expr {$side * $tap}]
     set x_fall [expr {$side * $fall}]
     helpers::via2 $x_tap $y
     helpers::via3 $x_fall $y
-    horizontal metal3 $x_tap $x_fall $y 0.38
-    set y_folding [middle [helpers::placed_port $sink $folding]]
-    vertical metal4 $x_fall $y $y_folding
+    helpers::horizontal metal3 $x_tap $x_fall $y 0.38
+    set y_folding [helpers::middle [helpers::placed_port $sink $folding]]
+    helpers::vertical metal4 $x_fall $y $y_folding $wire
     # the folding lines lie a metal 3 space apart, so the via 3 takes no wider metal 3
     helpers::square via3 $x_fall $y_folding $rules::via3_size
     helpers::square metal4 $x_fall $y_folding [expr {$rules::via3_size + 2 * $rules::via3_m4_reach}]
@@ -136,26 +121,26 @@ foreach {drain folding side} {D1 MID1 -1 D2 MID2 1} {
 # cascode node of the load's input
 set port [helpers::placed_port $sink OUT1]
 lassign $port - - - x_end
-horizontal metal2 $x_end [expr {$x_top_left + 0.2}] [middle $port] [expr {2 * $half}]
-set y_from [expr {[middle $port] - 0.03}]
+helpers::horizontal metal2 $x_end [expr {$x_top_left + 0.2}] [helpers::middle $port] [expr {2 * $half}]
+set y_from [expr {[helpers::middle $port] - 0.03}]
 helpers::via2 $x_top_left $y_from
 lassign [helpers::placed_port $load IN] - x_end
-set y_to [middle [helpers::placed_port $load IN]]
-horizontal metal2 [expr {$x_top_left - 0.2}] $x_end $y_to [expr {2 * $half}]
+set y_to [helpers::middle [helpers::placed_port $load IN]]
+helpers::horizontal metal2 [expr {$x_top_left - 0.2}] $x_end $y_to [expr {2 * $half}]
 helpers::via2 $x_top_left $y_to
-vertical metal3 $x_top_left $y_from $y_to
+helpers::vertical metal3 $x_top_left $y_from $y_to $wire
 
 # output
 lassign [helpers::placed_port $sink OUT2] - - - x_end
-set y_out [middle [helpers::placed_port $sink OUT2]]
-horizontal metal2 $x_end [expr {$x_out + 0.2}] $y_out [expr {2 * $half}]
+set y_out [helpers::middle [helpers::placed_port $sink OUT2]]
+helpers::horizontal metal2 $x_end [expr {$x_out + 0.2}] $y_out [expr {2 * $half}]
 helpers::via2 $x_out $y_out
 lassign [helpers::placed_port $load OUT] - - - x_end
-set y_to [middle [helpers::placed_port $load OUT]]
-horizontal metal2 $x_end [expr {$x_out + 0.2}] $y_to [expr {2 * $half}]
+set y_to [helpers::middle [helpers::placed_port $load OUT]]
+helpers::horizontal metal2 $x_end [expr {$x_out + 0.2}] $y_to [expr {2 * $half}]
 helpers::via2 $x_out $y_to
-vertical metal3 $x_out $y_out $y_to
-horizontal metal3 $x_out $right $y_out
+helpers::vertical metal3 $x_out $y_out $y_to $wire
+helpers::horizontal metal3 $x_out $right $y_out $wire
 helpers::pin OUT metal3 [expr {$right - 0.5}] [expr {$y_out - $wire / 2}] $right [expr {$y_out + $wire / 2}]
 
 # p cascode bias
@@ -171,8 +156,8 @@ set y_to [expr {($y_to0 + $y_to1) / 2.0}]
 set x_to [expr {$x_out + 1.0}]
 helpers::rect metal3 $x_end $y_to0 $right $y_to1
 helpers::via3 $x_to $y_to
-horizontal metal4 [expr {$x_from - $wire / 2}] [expr {$x_to + $wire / 2}] $y_from
-vertical metal4 $x_to $y_from $y_to
+helpers::horizontal metal4 [expr {$x_from - $wire / 2}] [expr {$x_to + $wire / 2}] $y_from $wire
+helpers::vertical metal4 $x_to $y_from $y_to $wire
 helpers::pin CBP metal3 [expr {$right - 0.5}] $y_to0 $right $y_to1
 
 # n cascode bias
@@ -192,11 +177,11 @@ foreach {cell port} [list $tail VGP $sink VGN] {
 # drain lines, and run level to the left side.
 foreach {gate port} {G1 INP G2 INN} {
     lassign [helpers::placed_port $pair $gate] - x_end
-    set y [middle [helpers::placed_port $pair $gate]]
+    set y [helpers::middle [helpers::placed_port $pair $gate]]
     set x [expr {$x_end - 0.4}]
-    horizontal metal2 [expr {$x - 0.2}] $x_end $y [expr {2 * $half}]
+    helpers::horizontal metal2 [expr {$x - 0.2}] $x_end $y [expr {2 * $half}]
     helpers::via2 $x $y
-    horizontal metal3 $left $x $y
+    helpers::horizontal metal3 $left $x $y $wire
     helpers::pin $port metal3 $left [expr {$y - $wire / 2}] [expr {$left + 0.5}] [expr {$y + $wire / 2}]
 }
 
