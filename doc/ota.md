@@ -61,7 +61,7 @@ Each bench feeds IBIAS with the corner's `{ibias}` and gives the OTA a bias netw
 | supply | bench/ota_supply.sp | the OTA at its operating point with its own supply source | OTA current, bias network current |
 | startup | bench/ota_startup.sp | a copy powered from a 2 us ramp from 0 V, its reference limited by its supply | difference of its supply current 8 us after the ramp against a copy held at its operating point |
 
-tests/python/test_ota_benches.py runs each bench's control section on circuits in tests/cases/ota_benches whose figures each case derives in closed form in its comments, with the worse or smaller edge in both orders.
+tests/python/test_ota_benches.py runs each bench's control section on circuits in tests/cases/ota_benches whose figures follow in closed form from their elements, with the worse or smaller edge in both orders.
 
 ## Results
 
