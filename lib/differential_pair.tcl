@@ -81,14 +81,7 @@ proc differential_pair::draw {parameters} {
 
     # place
     set row [differential_pair::row $parameters]
-    set pitch [units::pitch [dict values $kinds]]
-    set placements {}
-    set x [expr {-($pitch * ([llength $row] - 1)) / 2.0}]
-    foreach letter $row {
-        lappend placements [list [dict get $kinds $letter] $x 0]
-        set x [expr {$x + $pitch}]
-    }
-    set placed [units::place $placements]
+    set placed [units::place_row $kinds $row]
 
     # ring
     set clearance 0.5

@@ -79,14 +79,7 @@ proc transistor::draw {parameters} {
 
     # place
     set row [transistor::row $parameters]
-    set pitch [units::pitch [dict values $kinds]]
-    set placements {}
-    set x [expr {-($pitch * ([llength $row] - 1)) / 2.0}]
-    foreach letter $row {
-        lappend placements [list [dict get $kinds $letter] $x 0]
-        set x [expr {$x + $pitch}]
-    }
-    set placed [units::place $placements]
+    set placed [units::place_row $kinds $row]
 
     # ring, low enough for the source line under the diffusion, which keeps
     # clear of the drain line on narrow fingers

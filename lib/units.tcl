@@ -79,6 +79,19 @@ proc units::pitch {devices} {
     helpers::snap [expr {ceil($pitch / (2 * $rules::grid)) * 2 * $rules::grid}]
 }
 
+# One row of units centred on the origin at the common pitch, each letter
+# of the row naming its kind of unit.
+proc units::place_row {kinds row} {
+    set pitch [units::pitch [dict values $kinds]]
+    set placements {}
+    set x [expr {-($pitch * ([llength $row] - 1)) / 2.0}]
+    foreach letter $row {
+        lappend placements [list [dict get $kinds $letter] $x 0]
+        set x [expr {$x + $pitch}]
+    }
+    units::place $placements
+}
+
 # Draws each unit with the middle of its diffusion at its point. Units wait
 # far to the east while the next one is drawn at the origin, and all come
 # back together at the end. Returns each unit's shapes where it now lies.
