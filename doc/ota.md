@@ -91,6 +91,8 @@ A figure of 0.80 V, 0.35 V or 0.75 V is the end of its sweep, where the gain is 
 
 The dc_gain_aim stretch row of 70 dB is missed by 8.7 dB at ff_hot.
 
+The ac, range, settling and supply benches were also run on the extracted layout at four crossings outside the specification's corners, with `signoff sim` on a copy of the project whose configuration added them. At ff, 125 C and 1.62 V, at ss, -40 C and 1.98 V, and at each process with the opposite passives, every row of those benches held except output_low, which reached 0.628 V at ss, -40 C and 1.98 V. The worst other figures there were 61.1 dB of gain, 61.5 degrees of phase margin, 0.213% of settling and 131.4 uA.
+
 The schematic alone, run by `signoff sim` with `--schematic`, has 70 to 73 degrees of phase margin and 0.43% of settling error at ss_hot, against 61.5 degrees and 0.21% on the extracted layout. The layout's capacitance on the folding nodes and the tail leaves the step response less damped, and at 44 ns the less damped response is nearer its final value. The settling row therefore holds on the extracted netlist, which signoff judges, and its margin at ss_hot depends on that damping.
 
 ## Output range
