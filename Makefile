@@ -8,25 +8,29 @@ GUARD_RINGS := $(shell tclsh lib/names.tcl guard_ring)
 TRANSISTORS := $(shell tclsh lib/names.tcl transistor)
 BLOCKS := ota bias_network
 RINGED := $(DIFFERENTIAL_PAIRS) $(CASCODE_MIRRORS) $(GUARD_RINGS) $(TRANSISTORS) $(BLOCKS)
+SIMULATED_CELLS := $(filter-out $(GUARD_RINGS),$(CELLS))
 LIBRARY := $(wildcard lib/*.tcl)
+SCHEMATICS := $(wildcard lib/*.spice blocks/*/*.spice)
 
-.PHONY: all cells transmission_gate capacitor_array differential_pair cascode_mirror guard_ring transistor rings test clean
+.PHONY: all cells merged transmission_gate capacitor_array differential_pair cascode_mirror guard_ring transistor rings test clean
 
-all: cells blocks
+all: cells blocks merged
 
-cells: $(CELLS:%=build/gds/%.gds)
+cells: $(CELLS:%=build/gds/%.gds) $(SIMULATED_CELLS:%=build/merged/%.spice)
 
-transmission_gate: $(TRANSMISSION_GATES:%=build/gds/%.gds)
+merged: $(SIMULATED_CELLS:%=build/merged/%.spice) $(BLOCKS:%=build/merged/%.spice)
 
-capacitor_array: $(CAPACITOR_ARRAYS:%=build/gds/%.gds)
+transmission_gate: $(TRANSMISSION_GATES:%=build/gds/%.gds) $(TRANSMISSION_GATES:%=build/merged/%.spice)
 
-differential_pair: $(DIFFERENTIAL_PAIRS:%=build/gds/%.gds)
+capacitor_array: $(CAPACITOR_ARRAYS:%=build/gds/%.gds) $(CAPACITOR_ARRAYS:%=build/merged/%.spice)
 
-cascode_mirror: $(CASCODE_MIRRORS:%=build/gds/%.gds)
+differential_pair: $(DIFFERENTIAL_PAIRS:%=build/gds/%.gds) $(DIFFERENTIAL_PAIRS:%=build/merged/%.spice)
+
+cascode_mirror: $(CASCODE_MIRRORS:%=build/gds/%.gds) $(CASCODE_MIRRORS:%=build/merged/%.spice)
 
 guard_ring: $(GUARD_RINGS:%=build/gds/%.gds)
 
-transistor: $(TRANSISTORS:%=build/gds/%.gds)
+transistor: $(TRANSISTORS:%=build/gds/%.gds) $(TRANSISTORS:%=build/merged/%.spice)
 
 # Every cell of a generator that draws rings must have declared them, so a
 # missing declaration fails like an open ring.
@@ -38,11 +42,19 @@ rings: $(RINGED:%=build/gds/%.gds)
 # magic adds to a saved cell, so the old views go first
 build/gds/%.gds: $(LIBRARY)
 	@mkdir -p build/gds build/mag build/reports build/log
-	rm -f build/gds/$*.gds build/mag/$*.mag build/rings/$*.rings
+	rm -f build/gds/$*.gds build/mag/$*.mag build/rings/$*.rings build/merged/$*.spice
 	CELL=$* $(MAGIC) lib/build.tcl > build/log/$*.log 2>&1 || (tail -20 build/log/$*.log; exit 1)
 	@test -s $@ || (tail -20 build/log/$*.log; exit 1)
 
-test: cells blocks
+# The benches simulate a flat extraction with parallel devices of equal size
+# merged, which signoff takes as each cell's extracted netlist.
+build/merged/%.spice: build/gds/%.gds lib/extract_merged.tcl lib/merged.tcl $(SCHEMATICS)
+	@mkdir -p build/merged build/log
+	rm -f $@
+	CELL=$* $(MAGIC) lib/extract_merged.tcl > build/log/$*.merged.log 2>&1 || (tail -20 build/log/$*.merged.log; exit 1)
+	@test -s $@ || (tail -20 build/log/$*.merged.log; exit 1)
+
+test: cells blocks merged
 	bash tests/run
 
 clean:
@@ -59,9 +71,9 @@ BIAS_NETWORK_CELLS := mirror_n_w7_l1_nlvt_w7_l1_i1c2_o1c2_1c2_d2 mirror_p_w7_l0p
 
 blocks: $(BLOCKS:%=build/gds/%.gds)
 
-ota: build/gds/ota.gds
+ota: build/gds/ota.gds build/merged/ota.spice
 
-bias_network: build/gds/bias_network.gds
+bias_network: build/gds/bias_network.gds build/merged/bias_network.spice
 
 build/gds/ota.gds: $(OTA_CELLS:%=build/gds/%.gds)
 
@@ -69,6 +81,6 @@ build/gds/bias_network.gds: $(BIAS_NETWORK_CELLS:%=build/gds/%.gds)
 
 $(BLOCKS:%=build/gds/%.gds): build/gds/%.gds: blocks/ota/%.tcl
 	@mkdir -p build/gds build/mag build/log
-	rm -f build/gds/$*.gds build/mag/$*.mag build/rings/$*.rings
+	rm -f build/gds/$*.gds build/mag/$*.mag build/rings/$*.rings build/merged/$*.spice
 	$(MAGIC) blocks/ota/$*.tcl > build/log/$*.log 2>&1 || (tail -20 build/log/$*.log; exit 1)
 	@test -s $@ || (tail -20 build/log/$*.log; exit 1)

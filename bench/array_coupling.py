@@ -16,7 +16,7 @@ def parse_value(text):
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = re.split(r"\s\$", raw, 1)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
@@ -26,6 +26,19 @@ def logical_lines(text):
         else:
             lines.append(line)
     return lines
+
+
+def count(parameters, line):
+    found = 1
+    for field in parameters:
+        key, equals, value = field.partition("=")
+        if not equals:
+            raise ValueError(f"cannot parse {field!r} in {line!r}")
+        if key.lower() == "m":
+            if not value.isdigit() or int(value) < 1:
+                raise ValueError(f"M is not a device count in {line!r}")
+            found = int(value)
+    return found
 
 
 def group_side(net):
@@ -47,7 +60,7 @@ def couplings(text):
         elif head.startswith("c"):
             if len(fields) < 4:
                 raise ValueError(f"short capacitor line: {line!r}")
-            value = parse_value(fields[3])
+            value = parse_value(fields[3]) * count(fields[4:], line)
             seen_capacitor = True
             first, second = fields[1], fields[2]
             for top, bottom in ((first, second), (second, first)):

@@ -84,6 +84,17 @@ proc helpers::pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+# inner net name
+# A flat extraction names an unlabelled net after one of its subcells'
+# ports, so every net that a bench may set or probe is named in the top cell.
+proc helpers::name_net {name layer x y} {
+    helpers::extent $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    set x [helpers::snap $x]
+    set y [helpers::snap $y]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
 proc helpers::extent {layer x0 y0 x1 y1} {
     box values [helpers::snap $x0]um [helpers::snap $y0]um \
         [helpers::snap $x1]um [helpers::snap $y1]um

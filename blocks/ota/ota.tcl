@@ -95,6 +95,7 @@ lassign [helpers::placed_port $tail OUT] - - - - y_strap
 foreach x {-18 -12 -6 0 6 12 18} {
     helpers::vertical metal2 $x $y_bus $y_strap $wire
 }
+helpers::name_net tail metal2 1 [expr {-$y_bus}]
 
 # folding nodes
 # Each drain line of the pair is tapped beside the middle and falls in
@@ -104,7 +105,7 @@ foreach x {-18 -12 -6 0 6 12 18} {
 # metal 2 space.
 set tap 0.4
 set fall 0.8
-foreach {drain folding side} {D1 MID1 -1 D2 MID2 1} {
+foreach {drain folding side net} {D1 MID1 -1 fold_left D2 MID2 1 fold_right} {
     set y [expr {[helpers::middle [helpers::placed_port $pair $drain]] + $side * 0.03}]
     set x_tap [expr {$side * $tap}]
     set x_fall [expr {$side * $fall}]
@@ -113,6 +114,7 @@ foreach {drain folding side} {D1 MID1 -1 D2 MID2 1} {
     helpers::horizontal metal3 $x_tap $x_fall $y 0.38
     set y_folding [helpers::middle [helpers::placed_port $sink $folding]]
     helpers::vertical metal4 $x_fall $y $y_folding $wire
+    helpers::name_net $net metal4 $x_fall [expr {($y + $y_folding) / 2.0}]
     # the folding lines lie a metal 3 space apart, so the via 3 takes no wider metal 3
     helpers::square via3 $x_fall $y_folding $rules::via3_size
     helpers::square metal4 $x_fall $y_folding [expr {$rules::via3_size + 2 * $rules::via3_m4_reach}]
@@ -129,6 +131,7 @@ set y_to [helpers::middle [helpers::placed_port $load IN]]
 helpers::horizontal metal2 [expr {$x_top_left - 0.2}] $x_end $y_to [expr {2 * $half}]
 helpers::via2 $x_top_left $y_to
 helpers::vertical metal3 $x_top_left $y_from $y_to $wire
+helpers::name_net top_left metal3 $x_top_left [expr {($y_from + $y_to) / 2.0}]
 
 # output
 lassign [helpers::placed_port $sink OUT2] - - - x_end

@@ -34,6 +34,12 @@ class Coupling(unittest.TestCase):
         self.assertIn("worst pair: C_A_TOP C_B_B0", result.stdout)
         self.assertIn("coupling_ff = 0.2000", result.stdout)
 
+    def test_merged_count(self):
+        result = run(str(CASES / "merged.spice"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("worst pair: BB_TOP AA_BOT", result.stdout)
+        self.assertIn("coupling_ff = 0.6000", result.stdout)
+
     def test_value_suffixes(self):
         self.assertAlmostEqual(array_coupling.parse_value("0.3f"), 3e-16)
         self.assertAlmostEqual(array_coupling.parse_value("2e-16"), 2e-16)
@@ -44,6 +50,7 @@ class Coupling(unittest.TestCase):
     def test_broken_inputs_fail(self):
         for name, message in (("garbled.spice", "not a value"),
                               ("no_capacitor.spice", "no parasitic capacitor"),
+                              ("garbled_count.spice", "M is not a device count"),
                               ("no_ports.spice", "no group top and bottom ports"),
                               ("missing.spice", "No such file")):
             result = run(str(CASES / name))

@@ -1,0 +1,11 @@
+an .ic on a node that exists
+.subckt rc a b
+r1 a mid 1k
+c1 mid b 1p
+.ends
+v1 in 0 1
+x1 in 0 rc
+.ic v(x1.mid)=0.2
+.tran 1n 10n
+.print tran v(x1.mid)
+.end

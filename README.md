@@ -32,9 +32,10 @@ The project needs Magic, netgen, ngspice, KLayout, tclsh with tcltest, python3 w
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout into build/gds and build/mag |
+| `make` | builds every layout into build/gds and build/mag, and the merged extractions into build/merged |
 | `make transmission_gate`, `make capacitor_array`, `make differential_pair`, `make cascode_mirror`, `make guard_ring`, `make transistor` | builds one primitive's cells |
 | `make blocks`, `make ota`, `make bias_network` | builds the blocks, or one of them, from the primitives' cells |
+| `make merged` | writes the merged extraction of every cell that a bench simulates into build/merged |
 | `make rings` | runs the ring-continuity check, check/ring_continuity.py, on every cell and block that draws a guard ring |
 | `make test` | runs the unit tests, the ring-continuity check and `signoff run` on every configuration, and ends with `N passed, N failed` |
 
@@ -51,13 +52,15 @@ The project needs Magic, netgen, ngspice, KLayout, tclsh with tcltest, python3 w
 
 Each configuration includes its locked limits file, a copy of the specification that `signoff lock` compares with the original. The limits are never edited here.
 
+The benches simulate a flat Magic extraction of each cell with parallel devices of equal size merged, written by lib/extract_merged.tcl as build/merged/CELL.spice, and each configuration names it as the cell's extracted netlist. The script sets mult beside Magic's M on every kit device, because the kit divides a device's mismatch by the square root of mult while ngspice's M leaves the mismatch alone. It gives the subcircuit the schematic's port order and ties the floating substrate of a cell without a substrate tap to ground, as signoff's own extraction does. Magic merges transistors only, so each MIM unit of an array stays a device of its own. Magic keeps its own net names, so every inner net that a bench sets or probes must be labelled in the top cell, and check/deck_nodes.py, run by the unit tests, checks each such node of every deck against the merged netlists. A command bench that runs ngspice passes its output to `ngspice::refuse_ignored_nodes` in bench/ngspice.tcl, which fails on ngspice's warning for an `.ic` or `.nodeset` on a node that does not exist.
+
 ## Folders
 
 | folder | contents |
 |---|---|
 | lib/ | generators, subcircuits, rules and helpers |
 | bench/ | ngspice decks and measurement scripts |
-| check/ | cross-checks and the ring-continuity check |
+| check/ | cross-checks, the ring-continuity check and the check of the decks' nodes |
 | blocks/ | the OTA, the biquad and the bandgap |
 | signoff/ | configurations, locked limits and the pending list |
 | views/ | LEF, Verilog-A model and datasheets |

@@ -53,13 +53,13 @@ The biquad's signal nodes swing 0.15 V about VCM up to 0.40 V and 0.70 V, where 
 
 ## Characterisation
 
-Each figure is from `signoff run signoff/primitives.toml` on the extracted layout at the commit that last changed this page. bench/pair_offset.sp holds both drains at 0.2 V, the folding node's level, and feeds the common source from an ideal tail current. The offset is the gate difference at which the drain currents are equal, and gm is the change of the drain current difference over a 1 mV step of the input. bench/pair_n_offset.sp does the same for the n-channel pair with 20 uA of tail, drains at 1.2 V and gates at 0.9 V.
+Each figure is from `signoff run signoff/primitives.toml` on the merged extraction of the layout at the commit that last changed this page. bench/pair_offset.sp holds both drains at 0.2 V, the folding node's level, and feeds the common source from an ideal tail current. The offset is the gate difference at which the drain currents are equal, and gm is the change of the drain current difference over a 1 mV step of the input. bench/pair_n_offset.sp does the same for the n-channel pair with 20 uA of tail, drains at 1.2 V and gates at 0.9 V.
 
 | row | figure | limit | worst | where |
 |---|---|---|---|---|
-| pair_offset | input offset, sigma of 40 mismatch samples | at most 2.0 mV | 0.94 mV | tt |
+| pair_offset | input offset, sigma of 40 mismatch samples | at most 2.0 mV | 1.08 mV | tt |
 | pair_gm | gm at 81 uA of tail | at least 576 uS | 580 uS | ff_hot (589 uS at ss_hot) |
 | pair_gm_low_ibias (printed only) | gm at 67.5 uA of tail | at least 576 uS | 494 uS | ff_hot (501 uS at ss_hot) |
-| pair_n_offset (printed only) | input offset of the n-channel pair, sigma of 40 samples | at most 2.0 mV | 0.98 mV | tt |
+| pair_n_offset (printed only) | input offset of the n-channel pair, sigma of 40 samples | at most 2.0 mV | 1.12 mV | tt |
 
-The kit's mismatch figure for the standard pfet, 4.2 mV of threshold at 4 um by 0.5 um, scales by the square root of the area to 0.55 mV of pair offset for 392 um by 0.6 um a device. The low-threshold device's own figure is not among the project's measured kit facts, and the simulated 0.94 mV is 1.7 times that estimate.
+The kit's mismatch figure for the standard pfet, 4.2 mV of threshold at 4 um by 0.5 um, scales by the square root of the area to 0.55 mV of pair offset for 392 um by 0.6 um a device. The low-threshold device's own figure is not among the project's measured kit facts, and the simulated 1.08 mV is 2.0 times that estimate. A 40-sample sigma has a sampling error of about 11%. Runs of 300 samples with `signoff sim signoff/primitives.toml pair_offset --samples 300` gave 1.03 mV on the merged netlist and 0.93 mV on signoff's own extraction (see the design review, T3).
