@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table tracks the cases of the design review of the architecture, its second review, a later reading of the plan and the specification and the review of the K3 bank change, together with the matters that the second review left to the designers. Each row names the test or run that covers it. Where that part is not built yet, the row names the part of the plan that will cover it and the pending row that keeps it open.
+This table tracks the cases of the design review of the architecture, its second review, a later reading of the plan and the specification, the review of the K3 bank change and the review of the simulation netlist, views and bandgap parts, together with the matters that the second review left to the designers. Each row names the test or run that covers it. Where that part is not built yet, the row names the part of the plan that will cover it and the pending row that keeps it open.
 
 First review
 ------------
@@ -167,7 +167,7 @@ These cases came from a hand calculation and a linear model of the biquad.
      - The CI recount of 59 min on two cores leaves no margin, and its 30 s a transient is not measured with fifteen trim bits.
      - serious
      - ``k3_open`` runs at a release only, the model load is counted apart, and the transient is timed again on the first extraction.
-     - tests/run prints the time of each ``signoff run`` and of the whole CI. The timing of the first extracted transient is pending with the calibrate bench (``unbuilt:bench:calibrate``).
+     - tests/run prints the time of each ``signoff run`` and of the whole CI. On two cores CI took 575 s on signoff's own extraction and 127 s on the merged simulation netlists (see below). The timing of the first extracted transient is pending with the calibrate bench (``unbuilt:bench:calibrate``).
    * - T4
      - The middle code 8 of the four-bit K3 bank puts K3 21% high and Q about 17% low at the typical corner, so a bench run there would fail ``q_untrimmed_tt`` on a clean design.
      - minor
@@ -178,6 +178,80 @@ These cases came from a hand calculation and a linear model of the biquad.
      - minor
      - Both figures are stated.
      - The ``k3-design-span`` case of the trim-span test, which compares code 0 with the hand calculation 2/117 over 0.0217 at the three cap corners and the distance from the untrimmed code with 19%, 21% and 23%.
+
+Merged simulation netlists and CI time (T3)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since commit d30ea52 every cell that a bench simulates names build/merged/CELL.spice as its extracted netlist. lib/extract_merged.tcl writes it from a flat Magic extraction with parallel devices of equal size merged, with mult set to Magic's M on every kit device. Magic merges transistors only, so each MIM unit of an array stays a device. The times below are from ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at each commit, and from ``signoff run signoff/ota.toml --only spec`` on two cores of its own while other runs used the other cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - run on two cores
+     - db1fb1c, signoff's own extraction
+     - d30ea52, merged netlists
+   * - ``.ci/run``, whole
+     - 575 s
+     - 127 s
+   * - ``signoff run signoff/primitives.toml`` within it
+     - 122 s
+     - 80 s
+   * - ``signoff run signoff/ota.toml`` within it
+     - 548 s
+     - 102 s
+   * - ``signoff run signoff/ota.toml --only spec`` on its own two cores
+     - 434 s
+     - 45 s
+
+The figures of both netlists were compared by ``signoff run signoff/primitives.toml --only spec`` and ``signoff run signoff/ota.toml --only spec``, once with the configurations of db1fb1c and once with those of d30ea52, row by row in spec/values.csv.
+
+* All 84 figures of the OTA agree within 2.1e-9 relative. The largest difference is output_low at ss_hot, 0.5849449414 V against 0.5849449426 V.
+* Of the 82 figures of the primitives, the transmission gates, the pairs' gm and the two array coupling rows agree within 1e-6. The coupling rows are unchanged, 0.0361 fF and 0.1362 fF at every corner.
+* The two 40-sample sigmas differ, 0.944 mV against 1.081 mV for pair_offset and 0.978 mV against 1.119 mV for pair_n_offset. A merged device draws one mismatch sample for all its fingers, with its sigma divided by the square root of mult, where signoff's extraction draws one a finger. The distribution is the same and the samples are not, so the 300-sample runs below compare the two.
+* The mirrors' ratio errors differ by at most 3.4e-5 of a percentage point. Their output resistances differ most at tt, 33.69 MOhm against 36.33 MOhm for load_rout and 2.181 MOhm against 2.184 MOhm for sink_rout. Each is 50 mV over a change of about 1.5 nA in a branch of 15 uA or more, and ngspice's default DC tolerances leave that change uncertain by several percent. The decks of the three mirror benches at all five corners were run again on both netlists with reltol 1e-7, abstol 1e-16 and vntol 1e-12. Their 45 figures then agreed within 1.5e-4 relative, at most 33.259 MOhm against 33.264 MOhm for load_rout at ss_hot, and the two tt resistances within 3e-6.
+
+``signoff sim signoff/primitives.toml pair_offset --samples 300`` gave a sigma of 0.933 mV with the configuration of db1fb1c and 1.027 mV with that of d30ea52. The sampling error of a 300-sample sigma is about sigma over the square root of 598, 0.038 mV and 0.042 mV, and the difference of 0.094 mV is 1.65 times the 0.057 mV standard error of a difference of two such sigmas, within twice it. Both faults of the OTA's configuration, ``startup_off`` and ``ring_gap_ota``, are caught with the merged netlists, and their builds write the merged netlist again.
+
+Review of the simulation netlist, views and bandgap parts
+---------------------------------------------------------
+
+These cases came from reading the plan, small Magic extractions and short ngspice decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - A merged flat extraction keeps Magic's net names, and an unlabelled inner net takes the name of a subcell's port. ngspice answers an ``.ic`` on a missing node with a warning and runs on, so the calibrate transient would start from the undefined operating point and still pass.
+     - serious
+     - Every net that a bench sets or probes is labelled in the top cell, every command bench fails on ngspice's warning, and a test checks each such node of the decks against the merged netlists.
+     - The OTA's inner nets tail, fold_left, fold_right and top_left are labelled in its top cell, and a unit test checks that the merged OTA keeps those names. No bench of the OTA or the bias network sets or probes an inner net. check/deck_nodes.py checks every ``.ic``, ``.nodeset`` and probed node of the decks in bench/ against the merged netlists, and its tests include a planted missing inner node, which fails. ``ngspice::refuse_ignored_nodes`` in bench/ngspice.tcl fails on the warning, tested on a real ngspice run. No command bench runs ngspice yet, so the calibrate and behaviour benches must use both when they are written (pending ``unbuilt:bench:calibrate`` and ``unbuilt:bench:behaviour``).
+   * - U2
+     - Merging brings an extraction back to the schematic's device count at best, so fifteen trim bits of five devices make the transient about 24 s, and bursts of 32 periods do not fit in CI.
+     - serious
+     - The transient may take at most 25 s, the CI table is redone with the model loads counted, 32-period bursts are withdrawn, and complement trim pins are the first lever if the first extracted transient is over.
+     - CI on two cores, 127 s at d30ea52 (T3 above). The first extracted transient's time is pending with the calibrate bench and the biquad layout (``unbuilt:bench:calibrate``, ``unbuilt:cell:sc_biquad``).
+   * - U3
+     - The bandgap's VBE is taken at a current set by an absolute res_xhigh_po resistor, whose temperature coefficient ngspice drops, so a reference tuned flat in ngspice is about 0.7% high at 125 C.
+     - serious
+     - Every bandgap bench scales each res_xhigh_po resistor by the kit's tc1 and tc2 at its temperature.
+     - Pending with the bandgap (``unbuilt:bench:bandgap_resistor_tc``, ``unbuilt:cell:bandgap``, ``bandgap:spec:run``).
+   * - U4
+     - K1 and K2 are nearly equal after trim, so a Verilog-A model with the two exchanged passes a 2% comparison, and a model started at rest lacks the block's offset and start-up ringing.
+     - serious
+     - The K1 and K2 wiring is tested with K1 = 0.35 and K2 = 0.7738, and the model takes the fit's constant terms and the block's state at the start of the fit window.
+     - Pending with the Verilog-A model (``unbuilt:view:verilog_a``).
+   * - U5
+     - A lower folding node was named as the fourth attempt at the OTA's output range, but a longer CBN diode, which lowers that node, was already one of the three recorded attempts.
+     - minor
+     - The fourth attempt uses a lever not yet tried, on the drawn OTA, and the miss is costed on the biquad by peak gain and Q at a 0.15 V input.
+     - The fourth attempt is not made yet. The row stays pending with its three attempts (``ota:spec:output_low``), and its cost on the biquad waits for the biquad (``unbuilt:cell:sc_biquad``).
 
 Left to the designers
 ---------------------
