@@ -69,7 +69,7 @@ BIAS_NETWORK_CELLS := mirror_n_w7_l1_nlvt_w7_l1_i1c2_o1c2_1c2_d2 mirror_p_w7_l0p
 
 .PHONY: blocks ota bias_network
 
-blocks: $(BLOCKS:%=build/gds/%.gds)
+blocks: $(BLOCKS:%=build/gds/%.gds) $(BLOCKS:%=build/merged/%.spice)
 
 ota: build/gds/ota.gds build/merged/ota.spice
 

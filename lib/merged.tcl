@@ -89,6 +89,9 @@ proc merged::add_mult {line number} {
         error "line $number: M on $model, which is not a kit device"
     }
     if {[dict exists $parameters mult]} {
+        if {[dict get $parameters mult] ne $count} {
+            error "line $number: mult is not M in \"$line\""
+        }
         return $line
     }
     return "$line mult=$count"
@@ -118,7 +121,13 @@ proc merged::rewrite {text cell ports} {
             lappend output ".subckt $cell $ports"
             continue
         }
-        set line [join [lmap field $fields {expr {$field eq "VSUBS" ? 0 : $field}}]]
+        set line [join [lmap field $fields {
+            if {$field eq "VSUBS"} {
+                string cat 0
+            } else {
+                set field
+            }
+        }]]
         lappend output [merged::add_mult $line $number]
     }
     if {$subcircuits != 1} {

@@ -51,6 +51,14 @@ test mult-once {a line that carries mult already gets no second one} -body {
     merged::add_mult "X3 D G S B sky130_fd_pr__nfet_01v8 w=7 l=1 M=4 mult=4" 7
 } -result {X3 D G S B sky130_fd_pr__nfet_01v8 w=7 l=1 M=4 mult=4}
 
+test mult-differs {a line whose mult is not its M fails} -body {
+    merged::add_mult "X3 D G S B sky130_fd_pr__nfet_01v8 w=7 l=1 M=4 mult=2" 7
+} -returnCodes error -result {line 7: mult is not M in "X3 D G S B sky130_fd_pr__nfet_01v8 w=7 l=1 M=4 mult=2"}
+
+test rewrite-numbers-kept {a value is written as Magic wrote it} -body {
+    merged::rewrite ".subckt a D S\nC0 D 010 5.00e-15\n.ends\n" a {D S}
+} -result ".subckt a D S\nC0 D 010 5.00e-15\n.ends\n"
+
 test mult-lower-case {a lower-case m counts as M} -body {
     merged::add_mult "x4 D G S B sky130_fd_pr__nfet_01v8 w=7 l=1 m=2" 8
 } -result {x4 D G S B sky130_fd_pr__nfet_01v8 w=7 l=1 m=2 mult=2}
