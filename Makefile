@@ -12,7 +12,7 @@ SIMULATED_CELLS := $(filter-out $(GUARD_RINGS),$(CELLS))
 LIBRARY := $(wildcard lib/*.tcl)
 SCHEMATICS := $(wildcard lib/*.spice blocks/*/*.spice)
 
-.PHONY: all cells merged transmission_gate capacitor_array differential_pair cascode_mirror guard_ring transistor rings test clean
+.PHONY: all calibrate cells merged transmission_gate capacitor_array differential_pair cascode_mirror guard_ring transistor rings test clean
 
 all: cells blocks merged
 
@@ -56,6 +56,11 @@ build/merged/%.spice: build/gds/%.gds lib/extract_merged.tcl lib/merged.tcl $(SC
 
 test: cells blocks merged
 	bash tests/run
+
+# The calibration of the biquad at the typical corner, on its schematic
+# until the layout exists.
+calibrate:
+	signoff sim signoff/sc_biquad.toml calibrate --corner tt --schematic --samples 0
 
 clean:
 	rm -rf build

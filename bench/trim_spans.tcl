@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] filter.tcl]
+source [file join [file dirname [info script]] biquad_netlist.tcl]
 
 namespace eval trim_spans {
     variable ideal_k1k2 [expr {0.5204 * 0.5204}]
@@ -18,16 +19,7 @@ proc trim_spans::cap_corners {model_folder} {
         if {![file readable $path]} {
             error "trim_spans: no model file $path"
         }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        foreach {key name} {ca sw_cap_mim_ca dw sw_cap_mim_dw} {
-            set pattern "\\.param\\s+$name\\s*=\\s*\\{(\[-+0-9.eE\]+)\\+corner_factor\\*(\[-+0-9.eE\]+)\\}"
-            if {![regexp $pattern $text -> base shift]} {
-                error "trim_spans: no value of $name in $path"
-            }
-            dict set corners $corner $key [expr {$base + $shift}]
-        }
+        dict set corners $corner [biquad_netlist::mim_parameters $path]
     }
     return $corners
 }

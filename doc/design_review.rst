@@ -19,12 +19,12 @@ First review
      - An order-4 fit of a second-order response has no unique answer and drives every trim code to zero.
      - fatal
      - The residual comes from one order-2 fit with a constant term and a shared denominator for VOUT and VLP. The excess coefficients come from an order-4 fit with a ridge term. A singular-value ratio under 1e-9 fails the run.
-     - The unit test of the Tcl fit against a noiseless sequence and against numpy, once the calibrate bench exists (pending ``unbuilt:bench:calibrate``).
+     - tests/tcl/fit.test holds the order-2 fit to the ideal coefficients within 1e-6 on a noiseless sequence, refuses the plain order-4 fit (ratio 1.06e-15) and holds the ridge fit to the ideal denominator. tests/python/test_fit_numpy.py matches numpy's lstsq within 1e-9 on a synthetic sequence and on one ngspice run at tt. In ``signoff run signoff/sc_biquad.toml`` on the schematic the smallest ratios of all runs were 0.109 for order 2 and 0.0133 for order 4.
    * - R2
      - VOUT depends on K1 and K2 only through their product, so the Jacobian has rank 2 and two solvers land 18 LSBs apart.
      - fatal
      - The measured K1 joins the residual with its target 0.5204.
-     - The solver test on a case of pure f0 error and one of pure K1 error (pending ``unbuilt:bench:calibrate`` and ``unbuilt:bench:trim_scipy``).
+     - tests/tcl/trim_solver.test and tests/python/test_trim_scipy.py. With K2 3% high both solvers give K1 15, K2 27 and K3 4, and with the measured K1 2% low both give 19, 29 and 4. The Jacobian's condition number is 4.02 at tt. A step clamped only after it was taken missed scipy by 2 LSB of K2 with K3 held at code 0, so the Tcl solver searches the box-bounded optimum, and that case now agrees. In ``signoff run signoff/sc_biquad.toml`` on the schematic solver_gap_lsb was 0 at the seven corner runs and at most 1 in the 40 mismatch samples.
    * - R3
      - VLP was written as a one-period delay where the sampling gives two, so the clean design would miss model agreement and a K1 phase exchange would pass.
      - serious
@@ -34,7 +34,7 @@ First review
      - Neither virtual ground has a DC path, so the operating point parks both OTAs at a rail, and start-up ringing exceeds the impulse response.
      - serious
      - Every transient starts from ``.ic`` at VCM without ``uic``. The fit takes samples from four periods before the burst with a constant term, and the bench prints the ringing.
-     - A calibrate run with a 2 mV offset source in a test copy (pending ``unbuilt:run:offset_start``).
+     - The calibrate bench checks its 25 ``.ic`` nodes against the netlist and fails on ngspice's warning. tests/tcl/calibrate_offset.test puts a 2 mV source at OTA A in a test copy. At the bench's settings the trimmed Q moved by 0.17% and the peak gain by 0.15% with the same codes, against 0.1%, a listed miss (pending ``unmet:run:offset_start``). At reltol 1e-5 and a 0.1 ns step the same shifts were 0.06% and 0.05%. The pre-burst ringing reached 15.8 mV at ff_cold and 63.7 mV in the mismatch samples, and the fit took it up.
    * - R5
      - The bias current follows the poly resistor of the bandgap and ngspice drops its temperature coefficient, so the fast hot corner draws far more than simulated.
      - serious
@@ -44,12 +44,12 @@ First review
      - The response of a 0.15 V impulse is about 3 mV, where 30 uV of sample error moves Q by 12%.
      - serious
      - The stimulus is a burst of the sine at f0 followed by a ring-down, fitted with the known input.
-     - The fit's unit test with injected sample error and the comparison with a direct impulse run at tt (pending ``unbuilt:run:impulse_comparison``).
+     - tests/tcl/fit.test injects sample error with 20 fixed seed pairs on the 16-period burst. 3 uV rms moves Q by 0.17% rms, and 10 uV by 0.56% rms, over the 0.5% of the plan, a listed miss. The comparison with a direct impulse run at tt is not built (pending ``unbuilt:run:impulse_comparison``).
    * - R7
      - The CI time was undercounted.
      - serious
      - Two transients a sample, one ngspice process a corner in pipe mode, and a recount of every configuration and fault.
-     - tests/run prints the time of each ``signoff run`` and of the whole CI.
+     - tests/run prints the time of each ``signoff run`` and of the whole CI. The calibration's share is in the section "Calibration on the schematic" below.
    * - R8
      - At the low cap corner the K1 and K2 banks reached only +3.96% of f0.
      - minor
@@ -87,7 +87,7 @@ Second review
      - One transient of the transistor-level biquad took 64 s against a budget of 15 s.
      - fatal
      - The budget is 30 s a transient, the trim switches are cut to one inverter a bit, and the stimulus to 16 and 16 periods if Q stays within 0.2%.
-     - The calibration's timing of each run and the CI time (pending ``unbuilt:bench:calibrate``).
+     - One transient of the schematic with five-device trim bits took 21 s at tt on an idle core, and the burst stays at 16 periods (section "Calibration on the schematic" below). The calibrate bench prints transient_s for every run.
    * - S2
      - With IBIAS at 7.5 uA the slow hot corner missed the settling row, and enough current there broke the supply row at the fast corners.
      - serious
@@ -167,7 +167,7 @@ These cases came from a hand calculation and a linear model of the biquad.
      - The CI recount of 59 min on two cores leaves no margin, and its 30 s a transient is not measured with fifteen trim bits.
      - serious
      - ``k3_open`` runs at a release only, the model load is counted apart, and the transient is timed again on the first extraction.
-     - tests/run prints the time of each ``signoff run`` and of the whole CI. On two cores CI took 575 s on signoff's own extraction and 127 s on the merged simulation netlists (see below). The timing of the first extracted transient is pending with the calibrate bench (``unbuilt:bench:calibrate``).
+     - tests/run prints the time of each ``signoff run`` and of the whole CI. The calibration's share is in the section "Calibration on the schematic" below. On two cores CI took 575 s on signoff's own extraction and 127 s on the merged simulation netlists (see below). The timing of the first extracted transient is pending with the calibrate bench (``unbuilt:bench:calibrate``).
    * - T4
      - The middle code 8 of the four-bit K3 bank puts K3 21% high and Q about 17% low at the typical corner, so a bench run there would fail ``q_untrimmed_tt`` on a clean design.
      - minor
@@ -231,12 +231,12 @@ These cases came from reading the plan, small Magic extractions and short ngspic
      - A merged flat extraction keeps Magic's net names, and an unlabelled inner net takes the name of a subcell's port. ngspice answers an ``.ic`` on a missing node with a warning and runs on, so the calibrate transient would start from the undefined operating point and still pass.
      - serious
      - Every net that a bench sets or probes is labelled in the top cell, every command bench fails on ngspice's warning, and a test checks each such node of the decks against the merged netlists.
-     - The OTA's inner nets tail, fold_left, fold_right and top_left are labelled in its top cell, and a unit test checks that the merged OTA keeps those names. No bench of the OTA or the bias network sets or probes an inner net. check/deck_nodes.py checks every ``.ic``, ``.nodeset`` and probed node of the decks in bench/ against the merged netlists, and its tests include a planted missing inner node, which fails. ``ngspice::refuse_ignored_nodes`` in bench/ngspice.tcl fails on the warning, tested on a real ngspice run. No command bench runs ngspice yet, so the calibrate and behaviour benches must use both when they are written (pending ``unbuilt:bench:calibrate`` and ``unbuilt:bench:behaviour``).
+     - The OTA's inner nets tail, fold_left, fold_right and top_left are labelled in its top cell, and a unit test checks that the merged OTA keeps those names. No bench of the OTA or the bias network sets or probes an inner net. check/deck_nodes.py checks every ``.ic``, ``.nodeset`` and probed node of the decks in bench/ against the merged netlists, and its tests include a planted missing inner node, which fails. ``ngspice::refuse_ignored_nodes`` in bench/ngspice.tcl fails on the warning, tested on a real ngspice run. The calibrate bench fails on that warning and also checks each of its ``.ic`` nodes against the nets of the netlist it is given, which is the schematic until the biquad layout exists. The behaviour bench must do the same (pending ``unbuilt:bench:behaviour``).
    * - U2
      - Merging brings an extraction back to the schematic's device count at best, so fifteen trim bits of five devices make the transient about 24 s, and bursts of 32 periods do not fit in CI.
      - serious
      - The transient may take at most 25 s, the CI table is redone with the model loads counted, 32-period bursts are withdrawn, and complement trim pins are the first lever if the first extracted transient is over.
-     - CI on two cores, 127 s at d30ea52 (T3 above). The first extracted transient's time is pending with the calibrate bench and the biquad layout (``unbuilt:bench:calibrate``, ``unbuilt:cell:sc_biquad``).
+     - CI on two cores, 127 s at d30ea52 (T3 above). With the merged extractions of the array, switches, OTAs and bias network in place of their schematics the transient took as long as the schematic's, 22.5 s against 22.3 s. The first transient of the extracted block is timed with the biquad layout (``unbuilt:cell:sc_biquad``).
    * - U3
      - The bandgap's VBE is taken at a current set by an absolute res_xhigh_po resistor, whose temperature coefficient ngspice drops, so a reference tuned flat in ngspice is about 0.7% high at 125 C.
      - serious
@@ -253,6 +253,78 @@ These cases came from reading the plan, small Magic extractions and short ngspic
      - The fourth attempt uses a lever not yet tried, on the drawn OTA, and the miss is costed on the biquad by peak gain and Q at a 0.15 V input.
      - The fourth attempt is not made yet. The row stays pending with its three attempts (``ota:spec:output_low``), and its cost on the biquad waits for the biquad (``unbuilt:cell:sc_biquad``).
 
+Calibration on the schematic
+----------------------------
+
+The biquad's schematic runs the calibrate bench at every corner and mismatch sample, as the reference page "Calibration of the biquad" describes. The runs of this section were made outside CI at tt on the schematic, each one transient at the untrimmed codes with the bench's deck, and fitted by the bench's own fit (``calibrate::evaluate``). A short driver outside the repository made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 12 10 12 12 14 16
+
+   * - reltol
+     - chgtol
+     - largest step
+     - burst
+     - f0 error
+     - Q error
+     - gain error
+     - measured K1
+   * - 1e-5
+     - 1e-16
+     - 0.1 ns
+     - 16
+     - -0.346%
+     - -3.62%
+     - -0.508 dB
+     - 0.5208
+   * - 1e-5
+     - 1e-16
+     - 0.1 ns
+     - 32
+     - -0.346%
+     - -3.62%
+     - -0.507 dB
+     - 0.5213
+   * - 1e-4
+     - 1e-16
+     - 0.5 ns
+     - 16
+     - -0.344%
+     - -3.78%
+     - -0.515 dB
+     - 0.5210
+   * - 1e-4
+     - 1e-16
+     - 0.5 ns
+     - 32
+     - -0.346%
+     - -3.64%
+     - -0.509 dB
+     - 0.5207
+   * - 1e-4
+     - 1e-14, the default
+     - 0.5 ns
+     - 16
+     - -0.406%
+     - -1.26%
+     - -0.389 dB
+     - 0.5325
+   * - 1e-4
+     - 1e-16
+     - 1 ns
+     - 16
+     - -0.337%
+     - -3.97%
+     - -0.537 dB
+     - 0.5204
+
+The first two rows are the reference. reltol 1e-6, and a 0.05 ns step with chgtol 1e-16, both stopped on a time step too small. The bench uses the third row. At its settings the 16-period burst gives Q within 0.14% of the 32-period burst, inside the 0.2% of the plan, so the burst stays at 16 periods. The default charge tolerance moves Q by 2.4%, because it holds the charge of each integrating capacitor only to about 10 fC a step.
+
+An earlier set of these runs read the samples in the middle of the falling edge of phase 1. There the K1 sampling gate is opening and pulls VOUT down by 10.3 mV on average for a few nanoseconds, and the measured K1 came out 2.3% low and the peak gain 0.19 dB high. The bench reads the samples at 48.0 ns of each period, just before that edge.
+
+One transient at the bench's settings took 21.2 s at tt on an otherwise idle core, and the model load of the deck 1.1 s. With the merged extractions of the capacitor array, the clocked switches, the OTAs and the bias network in place of their schematics, and the trim bits and the top-level wiring still from the schematic, the same transient took 22.5 s with the load against 22.3 s, and the untrimmed figures moved to -0.582% for f0, -7.21% for Q and -0.80 dB for the gain. In ``signoff run signoff/sc_biquad.toml``, with eight runs side by side on eight cores, the printed transient_s lay between 24.7 s and 44.3 s. That run made 128 transients, 17 at the seven corner runs and 111 for the 40 mismatch samples, where 31 samples took a third transient against the 2.2 a sample of the plan's CI table.
+
 Left to the designers
 ---------------------
 
@@ -267,7 +339,7 @@ The second review named five matters that no reviewer covered and left them to t
    * - Phase margin at transistor level with layout parasitics
      - The OTA's ``phase_margin`` row on its extracted layout, met at every corner, at least 61.0 degrees at ss_hot_ibias_high. The first drawn OTA had 56.3 degrees there against 65 to 68 on its schematic, and the folding cascodes and load mirror devices were cut to two units and one unit a side to meet it.
    * - Size of the charge injection
-     - Not covered yet. The fit's constant term takes up the offset that injection leaves, and the calibrate bench is pending (``unbuilt:bench:calibrate``).
+     - The calibrate bench prints the resting levels of VOUT and VLP from the fit's constant terms. On the schematic VOUT rests between -5.3 mV and +0.4 mV from VCM at the corners. The K1 sampling gate pulls VOUT down by about 10 mV for a few nanoseconds as phase 1 falls, so the samples are read before that edge.
    * - Bandgap start-up and the headroom of its OTA
      - Not covered yet (pending ``bandgap:spec:run`` and ``unbuilt:cell:bandgap``).
    * - The VCM buffer driving the switched load

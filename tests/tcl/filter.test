@@ -28,6 +28,28 @@ test pole-angle {peak within 0.05% of the pole-angle frequency at Q 24} -body {
     list [near $hand 833111 1] [expr {abs($f0 / $hand - 1.0) < 5e-4}]
 } -result {1 1}
 
+# Hand calculation: Q = theta / (2 (1 - r)) with r = sqrt(b2).
+test pole-radius {quality factor within 1% of the pole-radius figure} -body {
+    set c [filter::coefficients $filter::ideal]
+    set theta [expr {acos(1.713697 / (2.0 * sqrt(0.978761)))}]
+    set hand [expr {$theta / (2.0 * (1.0 - sqrt(0.978761)))}]
+    set q [dict get [filter::figures $c] q]
+    list [near $hand 24.52 0.01] [expr {abs($q / $hand - 1.0) < 0.01}]
+} -result {1 1}
+
+# Hand calculation: |H| at the pole angle from the factored denominator,
+# 2 a1 sin(theta / 2) / ((1 - r) |1 - r exp(-2j theta)|).
+test pole-gain {peak gain within 0.05 dB of |H| at the pole angle} -body {
+    set c [filter::coefficients $filter::ideal]
+    set theta [expr {acos(1.713697 / (2.0 * sqrt(0.978761)))}]
+    set r [expr {sqrt(0.978761)}]
+    set numerator [expr {2.0 * 0.0205540 * sin($theta / 2.0)}]
+    set denominator [expr {(1.0 - $r) * sqrt(1.0 - 2.0 * $r * cos(2.0 * $theta) + $r * $r)}]
+    set hand [expr {20.0 * log10($numerator / $denominator)}]
+    set gain [dict get [filter::figures $c] gain_db]
+    list [near $hand 0.016 0.001] [expr {abs($gain - $hand) < 0.05}]
+} -result {1 1}
+
 test sense-of-k3 {more damping lowers Q} -body {
     set more [filter::figures [filter::coefficients [dict replace $filter::ideal K3 0.025]]]
     set less [filter::figures [filter::coefficients [dict replace $filter::ideal K3 0.018]]]

@@ -131,7 +131,7 @@ test missing-models {a missing model folder fails} -body {
 
 test garbled-models {a model file without the cap parameters fails} -body {
     trim_spans::cap_corners [file join $root tests cases trim_spans garbled]
-} -returnCodes error -match glob -result {trim_spans: no value of sw_cap_mim_ca in *}
+} -returnCodes error -match glob -result {biquad_netlist: no value of sw_cap_mim_ca in *}
 
 # the design's own counts
 source [file join $root lib load.tcl]

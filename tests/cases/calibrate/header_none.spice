@@ -1,0 +1,2 @@
+* no capacitor parameters
+.temp 27

@@ -21,8 +21,9 @@ The pair, the mirror and the single transistor draw their transistors as rows of
 |---|---|---|---|
 | folded-cascode OTA | blocks/ota/ota.spice | blocks/ota/ota.tcl | doc/ota.md |
 | bias network of the OTAs, from IBIAS | blocks/ota/bias_network.spice | blocks/ota/bias_network.tcl | doc/ota.md |
+| switched-capacitor bandpass biquad | blocks/sc_biquad/sc_biquad.spice | not drawn yet | doc/calibration.md |
 
-The blocks place the primitives' cells and wire them, and their netlists use only the primitives' subcircuits. The biquad and the bandgap are not built yet.
+The blocks place the primitives' cells and wire them, and their netlists use only the primitives' subcircuits. The biquad's trim bits use the subcircuits of lib/trim_bit.spice, whose layout generator is not written yet. The biquad's layout and the bandgap are not built yet.
 
 ## Tools
 
@@ -36,6 +37,7 @@ The project needs Magic, netgen, ngspice, KLayout, tclsh with tcltest, python3 w
 | `make transmission_gate`, `make capacitor_array`, `make differential_pair`, `make cascode_mirror`, `make guard_ring`, `make transistor` | builds one primitive's cells |
 | `make blocks`, `make ota`, `make bias_network` | builds the blocks, or one of them, from the primitives' cells |
 | `make merged` | writes the merged extraction of every cell that a bench simulates into build/merged |
+| `make calibrate` | runs the biquad's calibrate bench at the typical corner with `signoff sim`, on the schematic until the layout exists |
 | `make rings` | runs the ring-continuity check, check/ring_continuity.py, on every cell and block that draws a guard ring |
 | `make test` | runs the unit tests, the ring-continuity check and `signoff run` on every configuration, and ends with `N passed, N failed` |
 
