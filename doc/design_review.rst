@@ -49,7 +49,7 @@ First review
      - The CI time was undercounted.
      - serious
      - Two transients a sample, one ngspice process a corner in pipe mode, and a recount of every configuration and fault.
-     - tests/run prints the time of each ``signoff run`` and of the whole CI. The calibration's share is in the section "Calibration on the schematic" below.
+     - tests/run prints the time of each ``signoff run`` and of the whole CI. ``taskset -c 0,1 bash .ci/run`` on a clean clone of 313de7c with an empty HOME took 2419 s, of which ``signoff run signoff/sc_biquad.toml`` took 2198 s on the schematic. The transient counts are in the section "Calibration on the schematic" below.
    * - R8
      - At the low cap corner the K1 and K2 banks reached only +3.96% of f0.
      - minor
@@ -167,7 +167,7 @@ These cases came from a hand calculation and a linear model of the biquad.
      - The CI recount of 59 min on two cores leaves no margin, and its 30 s a transient is not measured with fifteen trim bits.
      - serious
      - ``k3_open`` runs at a release only, the model load is counted apart, and the transient is timed again on the first extraction.
-     - tests/run prints the time of each ``signoff run`` and of the whole CI. The calibration's share is in the section "Calibration on the schematic" below. On two cores CI took 575 s on signoff's own extraction and 127 s on the merged simulation netlists (see below). The timing of the first extracted transient is pending with the calibrate bench (``unbuilt:bench:calibrate``).
+     - tests/run prints the time of each ``signoff run`` and of the whole CI. ``taskset -c 0,1 bash .ci/run`` on a clean clone of 313de7c with an empty HOME took 2419 s, of which ``signoff run signoff/sc_biquad.toml`` took 2198 s on the schematic. The transient counts are in the section "Calibration on the schematic" below. On two cores CI took 575 s on signoff's own extraction and 127 s on the merged simulation netlists (see below). The timing of the first extracted transient is pending with the calibrate bench (``unbuilt:bench:calibrate``).
    * - T4
      - The middle code 8 of the four-bit K3 bank puts K3 21% high and Q about 17% low at the typical corner, so a bench run there would fail ``q_untrimmed_tt`` on a clean design.
      - minor
