@@ -15,14 +15,19 @@ namespace eval biquad_netlist {
     }
 }
 
-# logical lines of a netlist and its includes
-proc biquad_netlist::read_lines {path} {
+proc biquad_netlist::read_text {path what} {
     if {![file readable $path]} {
-        error "biquad_netlist: no netlist $path"
+        error "biquad_netlist: no $what $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# logical lines of a netlist and its includes
+proc biquad_netlist::read_lines {path} {
+    set text [biquad_netlist::read_text $path netlist]
     set lines {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -183,7 +188,7 @@ proc biquad_netlist::require_nodes {nets nodes} {
 # area capacitance and width offset of the MIM model the header loads
 proc biquad_netlist::model {header} {
     set parameters ""
-    foreach line [biquad_netlist::read_lines_shallow $header] {
+    foreach line [split [biquad_netlist::read_text $header header] \n] {
         if {[regexp {^\.include\s+(\S*parameters_cap_[a-z]+\.spice)} $line -> path]} {
             set parameters $path
         }
@@ -196,12 +201,7 @@ proc biquad_netlist::model {header} {
 
 # area capacitance and width offset at the corner a parameters file sets
 proc biquad_netlist::mim_parameters {path} {
-    if {![file readable $path]} {
-        error "biquad_netlist: no MIM parameters file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [biquad_netlist::read_text $path "MIM parameters file"]
     set result [dict create]
     foreach {key name} {ca sw_cap_mim_ca dw sw_cap_mim_dw} {
         set pattern "\\.param\\s+$name\\s*=\\s*\\{(\[-+0-9.eE\]+)\\+corner_factor\\*(\[-+0-9.eE\]+)\\}"
@@ -211,16 +211,6 @@ proc biquad_netlist::mim_parameters {path} {
         dict set result $key [expr {$base + $shift}]
     }
     return $result
-}
-
-proc biquad_netlist::read_lines_shallow {path} {
-    if {![file readable $path]} {
-        error "biquad_netlist: no header $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    return $lines
 }
 
 # capacitance of each branch and trim bit, in F

@@ -1,9 +1,10 @@
 package require math::linearalgebra
 source [file join [file dirname [info script]] filter.tcl]
+source [file join [file dirname [info script]] biquad_deck.tcl]
 
 namespace eval trim_solver {
     variable integrators {K1 CA K2 CB K3 CB}
-    variable widths {K1 5 K2 6 K3 4}
+    variable widths $biquad_deck::banks
     variable fit_keys {a0 a1 a2 b1 b2 k1 a3 a4 b3 b4}
 }
 
