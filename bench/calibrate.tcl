@@ -9,9 +9,9 @@ namespace eval calibrate {
     variable root [file dirname $::bench]
 
     # Against a run at reltol 1e-5 and a 0.1 ns step, these settings moved
-    # Q by 0.03% and the measured K1 by 0.2% on the schematic at tt. Without
-    # chgtol the charge on the integrating capacitors is held to 10 fC a
-    # step, and reltol 1e-4 then moved Q by 2.5%.
+    # Q by 0.17% and the measured K1 by 0.04% on the schematic at tt. At
+    # the default chgtol the charge on each integrating capacitor is held
+    # only to 10 fC a step, and Q moved by 2.4%.
     variable options "method=gear reltol=1e-4 chgtol=1e-16"
     variable step 0.1n
     variable max_step 0.5n
@@ -42,8 +42,16 @@ proc calibrate::start {deck} {
     set ::env(OMP_NUM_THREADS) 1
     set channel [open "|$calibrate::simulator -p [list $deck] 2>@1" r+]
     fconfigure $channel -buffering line
-    calibrate::send $channel {"set num_threads=1"}
+    calibrate::refuse_failures [calibrate::send $channel {"set num_threads=1"}] "loading $deck"
     return $channel
+}
+
+proc calibrate::refuse_failures {output what} {
+    foreach pattern {{Timestep too small} {simulation\(s\) aborted} {^Error}} {
+        if {[regexp -line -nocase "^.*(?:$pattern).*$" $output line]} {
+            error "calibrate: $what failed: $line"
+        }
+    }
 }
 
 proc calibrate::send {channel commands} {
@@ -99,11 +107,7 @@ proc calibrate::transient {channel codes samples vdd path} {
     set output [calibrate::send $channel $commands]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     ngspice::refuse_ignored_nodes $output
-    foreach pattern {{Timestep too small} {simulation\(s\) aborted} {^Error}} {
-        if {[regexp -line -nocase $pattern $output line]} {
-            error "calibrate: the transient at [dict values $codes] failed: $line"
-        }
-    }
+    calibrate::refuse_failures $output "the transient at [dict values $codes]"
 
     # samples file
     set lines [list $fit::header]

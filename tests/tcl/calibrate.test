@@ -61,6 +61,12 @@ test nan-sample {a nan sample is written and refused by the fit's reader} -body 
     fit::read_samples [file join $folder nan.csv]
 } -returnCodes error -match glob -result {fit: *nan.csv line 5: vlp is not finite: "nan"}
 
+test load-error {a deck that ngspice cannot load fails before any transient} -body {
+    set ::env(FAKE_NGSPICE_MODE) load
+    set ::env(FAKE_NGSPICE_LOG) [file join $::folder load.log]
+    calibrate::start [file join $::folder deck.sp]
+} -returnCodes error -match glob -result {calibrate: loading *deck.sp failed: Error on line 12*}
+
 test ended-early {ngspice that ends before answering fails} -body {
     run crash
 } -returnCodes error -match glob -result {calibrate: ngspice ended before answering*}

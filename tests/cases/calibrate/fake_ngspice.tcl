@@ -10,6 +10,9 @@ while {[gets stdin line] >= 0} {
     if {$line eq "quit"} {
         break
     }
+    if {$mode eq "load" && [string match "set num_threads*" $line]} {
+        puts "Error on line 12 or its substitute:"
+    }
     if {[regexp {^echo (.*)$} $line -> text]} {
         puts $text
     } elseif {[string match tran* $line]} {

@@ -96,5 +96,5 @@ solver_gap_lsb was 1 in 33 samples and 0 in 7, and 31 samples took a third trans
 | tests/python/test_fit_numpy.py | the Tcl fit against numpy's lstsq on a synthetic sequence and on one ngspice run at tt, and the bench's f0, Q and gain against a 1 Hz grid |
 | tests/tcl/trim_solver.test, tests/python/test_trim_scipy.py | the Jacobian against finite differences, the Tcl and scipy codes on pure f0 and pure K1 errors and at both bounds of K3, the condition number, and broken problem files |
 | tests/tcl/biquad_netlist.test | branch and bit capacitances against hand figures, the starting nodes, the clock and input timing, and broken netlists |
-| tests/tcl/calibrate.test | the bench's ngspice session against a stand-in that answers as ngspice does, with a missing sample, a failed transient, an ignored node, a NaN and an early end |
+| tests/tcl/calibrate.test | the bench's ngspice session against a stand-in that answers as ngspice does, with a deck that does not load, a missing sample, a failed transient, an ignored node, a NaN and an early end |
 | tests/tcl/calibrate_offset.test | a 2 mV offset at OTA A in a test copy, at the bench's settings and at the reference settings |
