@@ -1,6 +1,7 @@
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(shell tclsh lib/names.tcl)
 TRANSMISSION_GATES := $(shell tclsh lib/names.tcl transmission_gate)
+TRIM_BITS := $(shell tclsh lib/names.tcl trim_bit)
 CAPACITOR_ARRAYS := $(shell tclsh lib/names.tcl capacitor_array)
 DIFFERENTIAL_PAIRS := $(shell tclsh lib/names.tcl differential_pair)
 CASCODE_MIRRORS := $(shell tclsh lib/names.tcl cascode_mirror)
@@ -12,15 +13,17 @@ SIMULATED_CELLS := $(filter-out $(GUARD_RINGS),$(CELLS))
 LIBRARY := $(wildcard lib/*.tcl)
 SCHEMATICS := $(wildcard lib/*.spice blocks/*/*.spice)
 
-.PHONY: all calibrate cells merged transmission_gate capacitor_array differential_pair cascode_mirror guard_ring transistor rings test clean
+.PHONY: all calibrate cells merged transmission_gate trim_bit capacitor_array differential_pair cascode_mirror guard_ring transistor rings test clean
 
-all: cells blocks merged
+all: cells blocks merged sc_biquad
 
 cells: $(CELLS:%=build/gds/%.gds) $(SIMULATED_CELLS:%=build/merged/%.spice)
 
 merged: $(SIMULATED_CELLS:%=build/merged/%.spice) $(BLOCKS:%=build/merged/%.spice)
 
 transmission_gate: $(TRANSMISSION_GATES:%=build/gds/%.gds) $(TRANSMISSION_GATES:%=build/merged/%.spice)
+
+trim_bit: $(TRIM_BITS:%=build/gds/%.gds) $(TRIM_BITS:%=build/merged/%.spice)
 
 capacitor_array: $(CAPACITOR_ARRAYS:%=build/gds/%.gds) $(CAPACITOR_ARRAYS:%=build/merged/%.spice)
 
@@ -54,13 +57,12 @@ build/merged/%.spice: build/gds/%.gds lib/extract_merged.tcl lib/merged.tcl $(SC
 	CELL=$* $(MAGIC) lib/extract_merged.tcl > build/log/$*.merged.log 2>&1 || (tail -20 build/log/$*.merged.log; exit 1)
 	@test -s $@ || (tail -20 build/log/$*.merged.log; exit 1)
 
-test: cells blocks merged
+test: cells blocks merged sc_biquad
 	bash tests/run
 
-# The calibration of the biquad at the typical corner, on its schematic
-# until the layout exists.
-calibrate:
-	signoff sim signoff/sc_biquad.toml calibrate --corner tt --schematic --samples 0
+# the biquad's calibration at the typical corner
+calibrate: sc_biquad
+	signoff sim signoff/sc_biquad.toml calibrate --corner tt --samples 0
 
 clean:
 	rm -rf build
@@ -89,3 +91,17 @@ $(BLOCKS:%=build/gds/%.gds): build/gds/%.gds: blocks/ota/%.tcl
 	rm -f build/gds/$*.gds build/mag/$*.mag build/rings/$*.rings build/merged/$*.spice
 	$(MAGIC) blocks/ota/$*.tcl > build/log/$*.log 2>&1 || (tail -20 build/log/$*.log; exit 1)
 	@test -s $@ || (tail -20 build/log/$*.log; exit 1)
+
+# biquad
+BIQUAD_CELLS := capacitor_array_cau50_cbu117_k1u24t5_k2u52t6s2_k3u2t4_k0u2f3 \
+    tg_n10_p10_l0p15_f2 tg_n20_p20_l0p15_f4 $(TRIM_BITS) ota bias_network
+
+.PHONY: sc_biquad
+
+sc_biquad: build/gds/sc_biquad.gds build/merged/sc_biquad.spice
+
+build/gds/sc_biquad.gds: blocks/sc_biquad/sc_biquad.tcl $(LIBRARY) $(BIQUAD_CELLS:%=build/gds/%.gds)
+	@mkdir -p build/gds build/mag build/log
+	rm -f build/gds/sc_biquad.gds build/mag/sc_biquad.mag build/merged/sc_biquad.spice
+	$(MAGIC) blocks/sc_biquad/sc_biquad.tcl > build/log/sc_biquad.log 2>&1 || (tail -20 build/log/sc_biquad.log; exit 1)
+	@test -s $@ || (tail -20 build/log/sc_biquad.log; exit 1)

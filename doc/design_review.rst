@@ -49,7 +49,7 @@ First review
      - The CI time was undercounted.
      - serious
      - Two transients a sample, one ngspice process a corner in pipe mode, and a recount of every configuration and fault.
-     - tests/run prints the time of each ``signoff run`` and of the whole CI. ``taskset -c 0,1 bash .ci/run`` on a clean clone of 313de7c with an empty HOME took 2419 s, of which ``signoff run signoff/sc_biquad.toml`` took 2198 s on the schematic. The transient counts are in the section "Calibration on the schematic" below.
+     - tests/run prints the time of each ``signoff run`` and of the whole CI. ``taskset -c 0,1 bash .ci/run`` on a clean clone of 313de7c with an empty HOME took 2419 s, of which ``signoff run signoff/sc_biquad.toml`` took 2198 s on the schematic. On the extracted block the transient is about 1.5 times as long (section "Biquad layout and extraction" below), so CI on two cores is expected to pass 60 minutes. It was not measured on two cores, and the miss is pending (``unmet:run:ci_time``).
    * - R8
      - At the low cap corner the K1 and K2 banks reached only +3.96% of f0.
      - minor
@@ -87,12 +87,12 @@ Second review
      - One transient of the transistor-level biquad took 64 s against a budget of 15 s.
      - fatal
      - The budget is 30 s a transient, the trim switches are cut to one inverter a bit, and the stimulus to 16 and 16 periods if Q stays within 0.2%.
-     - One transient of the schematic with five-device trim bits took 21 s at tt on an idle core, and the burst stays at 16 periods (section "Calibration on the schematic" below). The calibrate bench prints transient_s for every run.
+     - One transient of the schematic with five-device trim bits took 21 s at tt on an idle core, and the burst stays at 16 periods (section "Calibration on the schematic" below). On the merged extraction of the layout it took 31.6 s, over the budget, and no lever has been applied yet (pending ``unmet:run:transient_time``). The calibrate bench prints transient_s for every run.
    * - S2
      - With IBIAS at 7.5 uA the slow hot corner missed the settling row, and enough current there broke the supply row at the fast corners.
      - serious
      - The bandgap trims its output current, and the window narrows to 9 uA to 11 uA.
-     - The OTA's ``settling`` row at ss_hot, 0.213% at 9 uA of IBIAS, and its ``supply_current`` row at the fast corners, 131.4 uA at 11 uA, both met in ``signoff run signoff/ota.toml`` on the extracted layout.
+     - The OTA's ``settling`` row at ss_hot, 0.213% at 9 uA of IBIAS, and its ``supply_current`` row at the fast corners, 131.4 uA at 11 uA, both met in ``signoff run signoff/ota.toml`` on the extracted layout. The biquad's ``supply_current`` row is met on its extracted layout, at most 307.2 uA at ff_hot.
    * - S3
      - The bandgap and its VCM buffer were missing from the current budget.
      - minor
@@ -162,12 +162,12 @@ These cases came from a hand calculation and a linear model of the biquad.
      - A window of 10% on untrimmed Q has no margin on the clean design, whose reference deck gave +10%. A clean design failing it would leave the halved-K3 fault unjudged.
      - serious
      - The project's row ``q_untrimmed_tt`` holds untrimmed Q at the typical corner within -15% to +30% of the ideal, inside the K3 bank's correction range and at least 30% from the Q of a halved K3.
-     - The row ``q_untrimmed_tt`` on the extracted block and the fault ``k3_halved`` (pending ``sc_biquad:spec:q_untrimmed_tt`` and ``unbuilt:fault:k3_halved``).
+     - The row ``q_untrimmed_tt``, met on the extracted block at -10.3%, and the fault ``k3_halved``, which must fail it.
    * - T3
      - The CI recount of 59 min on two cores leaves no margin, and its 30 s a transient is not measured with fifteen trim bits.
      - serious
      - ``k3_open`` runs at a release only, the model load is counted apart, and the transient is timed again on the first extraction.
-     - tests/run prints the time of each ``signoff run`` and of the whole CI. ``taskset -c 0,1 bash .ci/run`` on a clean clone of 313de7c with an empty HOME took 2419 s, of which ``signoff run signoff/sc_biquad.toml`` took 2198 s on the schematic. The transient counts are in the section "Calibration on the schematic" below. On two cores CI took 575 s on signoff's own extraction and 127 s on the merged simulation netlists (see below). The timing of the first extracted transient is pending with the calibrate bench (``unbuilt:bench:calibrate``).
+     - tests/run prints the time of each ``signoff run`` and of the whole CI. ``taskset -c 0,1 bash .ci/run`` on a clean clone of 313de7c with an empty HOME took 2419 s, of which ``signoff run signoff/sc_biquad.toml`` took 2198 s on the schematic. The transient counts are in the section "Calibration on the schematic" below. On two cores CI took 575 s on signoff's own extraction and 127 s on the merged simulation netlists (see below). The first extracted transient took 31.6 s (section "Biquad layout and extraction" below).
    * - T4
      - The middle code 8 of the four-bit K3 bank puts K3 21% high and Q about 17% low at the typical corner, so a bench run there would fail ``q_untrimmed_tt`` on a clean design.
      - minor
@@ -236,7 +236,7 @@ These cases came from reading the plan, small Magic extractions and short ngspic
      - Merging brings an extraction back to the schematic's device count at best, so fifteen trim bits of five devices make the transient about 24 s, and bursts of 32 periods do not fit in CI.
      - serious
      - The transient may take at most 25 s, the CI table is redone with the model loads counted, 32-period bursts are withdrawn, and complement trim pins are the first lever if the first extracted transient is over.
-     - CI on two cores, 127 s at d30ea52 (T3 above). With the merged extractions of the array, switches, OTAs and bias network in place of their schematics the transient took as long as the schematic's, 22.5 s against 22.3 s. The first transient of the extracted block is timed with the biquad layout (``unbuilt:cell:sc_biquad``).
+     - CI on two cores, 127 s at d30ea52 (T3 above). With the merged extractions of the array, switches, OTAs and bias network in place of their schematics the transient took as long as the schematic's, 22.5 s against 22.3 s. The first transient of the extracted block took 31.6 s, over the 25 s (pending ``unmet:run:transient_time``).
    * - U3
      - The bandgap's VBE is taken at a current set by an absolute res_xhigh_po resistor, whose temperature coefficient ngspice drops, so a reference tuned flat in ngspice is about 0.7% high at 125 C.
      - serious
@@ -325,6 +325,15 @@ An earlier set of these runs read the samples in the middle of the falling edge 
 
 One transient at the bench's settings took 21.2 s at tt on an otherwise idle core, and the model load of the deck 1.1 s. With the merged extractions of the capacitor array, the clocked switches, the OTAs and the bias network in place of their schematics, and the trim bits and the top-level wiring still from the schematic, the same transient took 22.5 s with the load against 22.3 s, and the untrimmed figures moved to -0.582% for f0, -7.21% for Q and -0.80 dB for the gain. In ``signoff run signoff/sc_biquad.toml``, with eight runs side by side on eight cores, the printed transient_s lay between 24.7 s and 44.3 s. That run made 128 transients, 17 at the seven corner runs and 111 for the 40 mismatch samples, where 31 samples took a third transient against the 2.2 a sample of the plan's CI table.
 
+Biquad layout and extraction
+----------------------------
+
+The biquad is laid out whole by blocks/sc_biquad/sc_biquad.tcl (its reference page is "Switched-capacitor bandpass biquad"). It passes drc, lvs and pex in ``signoff run signoff/sc_biquad.toml``, and every row of the configuration runs on the merged extraction of the layout. The bounding box is 96,485 um2, against the plan's estimate of 30,000 um2 and the limit of 150,000 um2. The channel router gives every net a track, and the amplifier column, which is as wide as an OTA, stands beside the array rather than beside the switch row, so the area is about three times the estimate.
+
+The first transient of the calibrate bench on the extracted block took 31.6 s at tt with one other transient beside it on eight cores, against 21.2 s for the schematic and the 25 s that the CI table allows. In the whole ``signoff run signoff/sc_biquad.toml``, with eight runs side by side, the printed transient_s lay between 34.6 s and 41.3 s at the seven corner runs and between 34.9 s and 51.3 s over the 40 samples, of which 27 took a third transient. The run took 731 s of spec on eight cores. The architecture's levers (a shorter stimulus, complement trim pins, then the parasitics setting) have not been tried. The extraction is the "c" setting, and the comparison with "rc" at tt has not been run (pending ``unbuilt:run:rc_comparison``).
+
+On the extracted block the untrimmed Q lies 10.3% below the ideal at tt, against 3.7% on the schematic, and 22.2% below at ss_hot. The trim takes every corner and sample back within 3.1% of Q. The cause of the lower untrimmed Q has not been analysed.
+
 Left to the designers
 ---------------------
 
@@ -345,4 +354,4 @@ The second review named five matters that no reviewer covered and left them to t
    * - The VCM buffer driving the switched load
      - Not covered yet (pending ``unbuilt:cell:bandgap``).
    * - Whether the DRC, LVS and ring fault patches fail their checks
-     - ``mim_spacing`` fails drc and ``ring_gap`` fails the ring-continuity check in ``signoff run signoff/primitives.toml``, whose faults check plants each in a copy and requires the named failure. ``ring_gap`` leaves the left side out of every ring of the pair, mirror and ring cells. ``ring_gap_ota`` erases the left side of the OTA's outer ring and fails the ring-continuity check in ``signoff run signoff/ota.toml``. The LVS fault ``switch_open`` waits for the biquad layout (pending ``unbuilt:fault:switch_open``).
+     - ``mim_spacing`` fails drc and ``ring_gap`` fails the ring-continuity check in ``signoff run signoff/primitives.toml``, whose faults check plants each in a copy and requires the named failure. ``ring_gap`` leaves the left side out of every ring of the pair, mirror and ring cells. ``ring_gap_ota`` erases the left side of the OTA's outer ring and fails the ring-continuity check in ``signoff run signoff/ota.toml``. The LVS fault ``switch_open`` leaves one terminal of the K1 sampling switch unjoined in the biquad's layout and must fail lvs in ``signoff run signoff/sc_biquad.toml``.

@@ -338,10 +338,15 @@ proc transmission_gate::wire_straps {shapes plan nf} {
 
 # The lowest tap strip of the n devices and the highest of the p devices
 # become the VSS and VDD rails, and every other strip is joined to them.
-proc transmission_gate::wire_supplies {shapes plan} {
+# The strips of the devices in joined are left to the caller, for a device
+# that stands on another one and is joined to it instead.
+proc transmission_gate::wire_supplies {shapes plan {joined {}}} {
     set low {}
     set high {}
     foreach key [dict keys $shapes] {
+        if {$key in $joined} {
+            continue
+        }
         if {[string match *_n $key]} {
             lappend low [dict get $shapes $key strip]
         } else {
@@ -375,10 +380,10 @@ proc transmission_gate::wire_inverter {shapes plan gates supplies} {
     set x_gate [dict get $plan x_gate]
     set x_input [dict get $plan x_input]
     set rails [dict get $gates rails]
-    set ground_y0 [lindex [dict get $supplies VSS] 1]
     set supply_y1 [lindex [dict get $supplies VDD] 3]
 
-    # sources to the rails
+    # sources to the rails, the nfet's through its own tap strip, which
+    # wire_supplies joins to VSS
     set in [dict get $shapes inverter_n]
     set ip [dict get $shapes inverter_p]
     set column_half [expr {$contact / 2.0 + $rules::mcon_reach}]
@@ -386,7 +391,7 @@ proc transmission_gate::wire_inverter {shapes plan gates supplies} {
     set in_drain [expr {$cx0 + $contact / 2.0}]
     set in_source [expr {$cx1 - $contact / 2.0}]
     set in_middle [expr {($cy0 + $cy1) / 2.0}]
-    helpers::rect metal1 [expr {$in_source - $column_half}] $ground_y0 \
+    helpers::rect metal1 [expr {$in_source - $column_half}] [lindex [dict get $in strip] 1] \
         [expr {$in_source + $column_half}] $in_middle
     lassign [dict get $ip columns] cx0 cy0 cx1 cy1
     set ip_drain [expr {$cx0 + $contact / 2.0}]
@@ -413,4 +418,7 @@ proc transmission_gate::wire_inverter {shapes plan gates supplies} {
     lassign [dict get $ip outline] vx0 vy0 vx1 vy1
     helpers::rect nwell [expr {min($wx0, $vx0)}] [expr {min($wy0, $vy0)}] \
         [expr {max($wx1, $vx1)}] [expr {max($wy1, $vy1)}]
+
+    # where the output ENB meets metal 2 above the nfet's drain
+    return [list $in_drain $in_middle]
 }

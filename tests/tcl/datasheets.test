@@ -13,7 +13,7 @@ proc table {generator} {
     exec tclsh [file join $::root doc parameters.tcl] $generator
 }
 
-foreach generator {transmission_gate capacitor_array differential_pair cascode_mirror guard_ring transistor} {
+foreach generator {transmission_gate trim_bit capacitor_array differential_pair cascode_mirror guard_ring transistor} {
     test parameters-$generator "the datasheet of $generator holds the table of its defaults" -body {
         expr {[string first [table $generator] [page $generator]] >= 0}
     } -result 1
