@@ -162,7 +162,7 @@ These cases came from a hand calculation and a linear model of the biquad.
      - A window of 10% on untrimmed Q has no margin on the clean design, whose reference deck gave +10%. A clean design failing it would leave the halved-K3 fault unjudged.
      - serious
      - The project's row ``q_untrimmed_tt`` holds untrimmed Q at the typical corner within -15% to +30% of the ideal, inside the K3 bank's correction range and at least 30% from the Q of a halved K3.
-     - The row ``q_untrimmed_tt``, met on the extracted block at -10.3%, and the fault ``k3_halved``, which must fail it.
+     - The row ``q_untrimmed_tt``, met on the extracted block at -10.3%, and the fault ``k3_halved``, which must fail it. The fault runs at a release only, because the faults check reruns the whole spec (pending ``unmet:fault:k3_halved_in_ci``).
    * - T3
      - The CI recount of 59 min on two cores leaves no margin, and its 30 s a transient is not measured with fifteen trim bits.
      - serious
