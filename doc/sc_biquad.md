@@ -59,4 +59,6 @@ Over the 40 mismatch samples at tt, each trimmed on its own, the trimmed f0 has 
 | supply current, VDD and IBIAS, 0.15 V peak input at f0 | 250.5 uA at ss_cold to 307.2 uA at ff_hot |
 | bounding box | 96,485 um2 |
 
+The supply current is that of the two OTAs, the bias network and IBIAS. At tt, `signoff sim signoff/sc_biquad.toml supply --corner tt --schematic` gave 278.65 uA, against 278.72 uA summed from the OTA configuration's supply bench (two OTAs of 119.36 uA, the bias network's 30.01 uA and 10 uA of IBIAS). The switches' gate charge comes from the clock sources of the testbench and is not counted.
+
 The untrimmed figures miss the stretch rows at most corners (see the pending list), and the trim takes every corner and sample inside the binding rows.
