@@ -99,9 +99,10 @@ proc biquad::draw_tracks {} {
     }
 }
 
+file mkdir build/gds build/mag
+
 # Magic reads a cell left unexpanded at placing from the search path when
 # it writes the layout.
-file mkdir build/gds build/mag
 addpath build/mag
 cellname rename (UNNAMED) sc_biquad
 load sc_biquad
@@ -217,6 +218,8 @@ foreach {bank size bits} {k1 {1 1 1 1 2} 5 k2 {1 1 1 2 4 4} 6 k3 {1 1 1 1} 4} {
 set row_x1 [expr {$x - $trim_pitch + 5.0}]
 
 # row rails
+# The switch cells' own VDD and VSS pins lie at these heights, and the rails
+# cover them.
 set vdd_rail [list [expr {$row_y + 10.36}] [expr {$row_y + 10.95}]]
 set vss_rail [list [expr {$row_y - 3.8}] [expr {$row_y - 3.17}]]
 helpers::rect metal1 [expr {$row_x0 - 2.0}] [lindex $vdd_rail 0] $row_x1 [lindex $vdd_rail 1]
