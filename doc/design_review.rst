@@ -59,12 +59,12 @@ First review
      - The halved K3 reached 80% of the ideal at the high cap corner, not 78%.
      - minor
      - Numbers corrected in the plan.
-     - The fault ``k3_halved``, which the wide K3 bank of L2 now trims back, so it is caught before trim on the row ``q_untrimmed_tt`` at the typical corner and no longer at every corner (pending ``unbuilt:fault:k3_halved``).
+     - The fault ``k3_halved``, which the wide K3 bank of L2 now trims back, so it is caught before trim on the row ``q_untrimmed_tt`` at the typical corner and no longer at every corner. The fault runs at a release only (pending ``unmet:fault:k3_halved_in_ci``).
    * - R10
      - A 45 MHz OTA left about 2.1% of settling error in the phase-2 cascade.
      - serious
      - The whole phase is held to 0.5% and the OTA alone to 0.3%, with more OTA current.
-     - The ``settling`` row of signoff/ota.toml, met at every corner on the extracted OTA, at most 0.213% at ss_hot. The whole phase with the K2 switches is pending with the biquad (``unbuilt:cell:sc_biquad``).
+     - The ``settling`` row of signoff/ota.toml, met at every corner on the extracted OTA, at most 0.213% at ss_hot. The whole phase with the K2 switches has no bench of its own yet. The biquad's trimmed rows, met on its extracted layout, are its only measure so far.
    * - R11
      - Switched-capacitor noise alone is about 79% of the output noise row.
      - minor
@@ -132,7 +132,7 @@ These cases came from reading the plan and the specification, without simulation
      - The K3 bank was kept to 7 Ct so that a halved fixed K3 could not be trimmed back. That made the design weaker so that a planted fault is caught, and moved the cost into the OTA's settling budget.
      - serious
      - K3 keeps its 2 Cu and gets a fourth bit of Ct. Its untrimmed code stays at 4, where it is within 0.3% of the ideal K3 at the typical cap corner, so the new reach lies above it. The full code reaches 49%, 58% and 66% above the ideal K3 at the low, typical and high cap corners. The trim pins become K3T[3:0]. The wide bank trims a halved K3 back within the ``q`` row, so the fault ``k3_halved`` stays and is caught before trim, on the project's row ``q_untrimmed_tt``. The fault ``k3_open`` disconnects the whole K3 branch and is a second fault, on the trimmed ``q`` row, run at a release only (``release = true``).
-     - The ``design-counts`` and ``k3-design-span`` cases of the trim-span test judge the project's counts at the three cap corners. The row ``q_untrimmed_tt`` is in signoff/sc_biquad.toml, pending with the calibrate bench, and the two faults are pending until the biquad layout exists (``unbuilt:fault:k3_halved``, ``unbuilt:fault:k3_open``).
+     - The ``design-counts`` and ``k3-design-span`` cases of the trim-span test judge the project's counts at the three cap corners. The row ``q_untrimmed_tt`` is met on the extracted biquad, and the two faults are in signoff/sc_biquad.toml at a release only (pending ``unmet:fault:k3_halved_in_ci``).
    * - L3
      - Each process corner carries one IBIAS, 9 uA at the slow ones, while the bandgap may hand a slow die up to 11 uA, where its stacked devices have less headroom.
      - serious
@@ -231,7 +231,7 @@ These cases came from reading the plan, small Magic extractions and short ngspic
      - A merged flat extraction keeps Magic's net names, and an unlabelled inner net takes the name of a subcell's port. ngspice answers an ``.ic`` on a missing node with a warning and runs on, so the calibrate transient would start from the undefined operating point and still pass.
      - serious
      - Every net that a bench sets or probes is labelled in the top cell, every command bench fails on ngspice's warning, and a test checks each such node of the decks against the merged netlists.
-     - The OTA's inner nets tail, fold_left, fold_right and top_left are labelled in its top cell, and a unit test checks that the merged OTA keeps those names. No bench of the OTA or the bias network sets or probes an inner net. check/deck_nodes.py checks every ``.ic``, ``.nodeset`` and probed node of the decks in bench/ against the merged netlists, and its tests include a planted missing inner node, which fails. ``ngspice::refuse_ignored_nodes`` in bench/ngspice.tcl fails on the warning, tested on a real ngspice run. The calibrate bench fails on that warning and also checks each of its ``.ic`` nodes against the nets of the netlist it is given, which is the schematic until the biquad layout exists. The behaviour bench must do the same (pending ``unbuilt:bench:behaviour``).
+     - The OTA's inner nets tail, fold_left, fold_right and top_left are labelled in its top cell, and a unit test checks that the merged OTA keeps those names. No bench of the OTA or the bias network sets or probes an inner net. check/deck_nodes.py checks every ``.ic``, ``.nodeset`` and probed node of the decks in bench/ against the merged netlists, and its tests include a planted missing inner node, which fails. ``ngspice::refuse_ignored_nodes`` in bench/ngspice.tcl fails on the warning, tested on a real ngspice run. The calibrate bench fails on that warning and also checks each of its ``.ic`` nodes against the nets of the netlist it is given, which is the merged extraction of the biquad's layout. The behaviour bench must do the same (pending ``unbuilt:bench:behaviour``).
    * - U2
      - Merging brings an extraction back to the schematic's device count at best, so fifteen trim bits of five devices make the transient about 24 s, and bursts of 32 periods do not fit in CI.
      - serious
@@ -251,7 +251,7 @@ These cases came from reading the plan, small Magic extractions and short ngspic
      - A lower folding node was named as the fourth attempt at the OTA's output range, but a longer CBN diode, which lowers that node, was already one of the three recorded attempts.
      - minor
      - The fourth attempt uses a lever not yet tried, on the drawn OTA, and the miss is costed on the biquad by peak gain and Q at a 0.15 V input.
-     - The fourth attempt is not made yet. The row stays pending with its three attempts (``ota:spec:output_low``), and its cost on the biquad waits for the biquad (``unbuilt:cell:sc_biquad``).
+     - The fourth attempt is not made yet. The row stays pending with its three attempts (``ota:spec:output_low``), and its cost on the biquad, peak gain and Q at a 0.15 V input against a small one, is not measured yet.
 
 Calibration on the schematic
 ----------------------------

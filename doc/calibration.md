@@ -2,7 +2,7 @@
 
 ## Design
 
-The calibration follows the compensation method of the paper "Switched-Capacitor Circuits with Reduced Influences of Parasitic Capacitances, Switch Resistances and Amplifier Non-Idealities" (section "Optimization Method for Compensation of Non-Idealities"), with the capacitor values replaced by the three trim codes. It runs as the command bench bench/calibrate.tcl of signoff/sc_biquad.toml, once for each corner and mismatch sample. The block is simulated on its schematic, blocks/sc_biquad/sc_biquad.spice, until its layout exists.
+The calibration follows the compensation method of the paper "Switched-Capacitor Circuits with Reduced Influences of Parasitic Capacitances, Switch Resistances and Amplifier Non-Idealities" (section "Optimization Method for Compensation of Non-Idealities"), with the capacitor values replaced by the three trim codes. It runs as the command bench bench/calibrate.tcl of signoff/sc_biquad.toml, once for each corner and mismatch sample. The block is simulated on the merged extraction of its layout, build/merged/sc_biquad.spice.
 
 For each corner or sample the bench writes one deck around the header and netlist that signoff gives, starts one ngspice process in pipe mode, and changes only the trim sources between transients. The first transient runs at the untrimmed codes (K1 16, K2 32, K3 4). A Gauss-Newton step chooses new codes, a second transient runs at them, and a third runs only when the second moves the best code. The untrimmed figures come from the first transient and the trimmed figures from the last.
 
@@ -57,7 +57,7 @@ The solver finds the least-squares optimum of the linear model inside the code r
 
 ## Results
 
-The figures are from `signoff run signoff/sc_biquad.toml` on the schematic. The slow corners run at 1.62 V with 9 uA of IBIAS, the typical at 1.8 V with 10 uA and the fast at 1.98 V with 11 uA. The last two columns are the slow corners at 11 uA.
+The figures are from `signoff run signoff/sc_biquad.toml` on the schematic, at commit ce3218d, before the layout was drawn. The same figures on the merged extraction of the layout are on the page "Switched-capacitor bandpass biquad". The slow corners run at 1.62 V with 9 uA of IBIAS, the typical at 1.8 V with 10 uA and the fast at 1.98 V with 11 uA. The last two columns are the slow corners at 11 uA.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold 11 uA | ss_hot 11 uA |
 |---|---|---|---|---|---|---|---|
