@@ -97,6 +97,28 @@ proc merged::add_mult {line number} {
     return "$line mult=$count"
 }
 
+# parasitic capacitors in a fixed order
+# Magic writes the same capacitors in an order that changes from run to run,
+# and numbers them in that order. Sorted by their nodes and value and
+# numbered again, two extractions of one layout give the same bytes, and
+# ngspice builds the same matrix from them.
+proc merged::order_capacitors {lines} {
+    set bodies {}
+    foreach entry $lines {
+        lassign $entry number line
+        if {![regexp {^[Cc]\S*\s+(\S+\s+\S+\s+\S+.*)$} $line - body]} {
+            error "line $number: cannot parse the capacitor line \"$line\""
+        }
+        lappend bodies $body
+    }
+    set index 0
+    lmap body [lsort $bodies] {
+        set line "C$index $body"
+        incr index
+        set line
+    }
+}
+
 # merged netlist
 # The subcircuit takes the cell's name and the schematic's port order, so
 # that a bench instantiates it as it does the schematic. Magic calls the
@@ -105,6 +127,7 @@ proc merged::add_mult {line number} {
 # extraction ties it.
 proc merged::rewrite {text cell ports} {
     set output {}
+    set capacitors {}
     set subcircuits 0
     foreach entry [merged::logical_lines $text] {
         lassign $entry number line
@@ -128,10 +151,21 @@ proc merged::rewrite {text cell ports} {
                 set field
             }
         }]]
+        if {[string match -nocase c* $line]} {
+            lappend capacitors [list $number $line]
+            continue
+        }
+        if {[string tolower [lindex $fields 0]] eq ".ends"} {
+            lappend output {*}[merged::order_capacitors $capacitors]
+            set capacitors {}
+        }
         lappend output [merged::add_mult $line $number]
     }
     if {$subcircuits != 1} {
         error "merged: the netlist holds $subcircuits subcircuit lines, not one"
+    }
+    if {[llength $capacitors]} {
+        error "merged: [llength $capacitors] capacitor lines follow no .ends"
     }
     return "[join $output \n]\n"
 }

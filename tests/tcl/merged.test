@@ -103,6 +103,24 @@ test rewrite-garbled-line-number {a garbled line is reported with its number in 
     merged::rewrite ".subckt a D S\n\nC0 D S 1f\nX0 D D S S sky130_fd_pr__nfet_01v8 w=1 l=1 M=x\n.ends\n" a {D S}
 } -returnCodes error -result {line 4: M is not a device count in "X0 D D S S sky130_fd_pr__nfet_01v8 w=1 l=1 M=x"}
 
+test rewrite-capacitor-order {parasitic capacitors come out sorted and numbered again, whichever order Magic wrote} -body {
+    set first [merged::rewrite ".subckt a D S\nX0 D D S S sky130_fd_pr__nfet_01v8 w=1 l=1\nC0 S 0 2f\nC1 D S 1f \$ **FLOATING\nC2 D 0 3f\n.ends\n" a {D S}]
+    set second [merged::rewrite ".subckt a D S\nX0 D D S S sky130_fd_pr__nfet_01v8 w=1 l=1\nC0 D 0 3f\nC1 S 0 2f\nC2 D S 1f \$ **FLOATING\n.ends\n" a {D S}]
+    list [expr {$first eq $second}] $first
+} -result [list 1 ".subckt a D S\nX0 D D S S sky130_fd_pr__nfet_01v8 w=1 l=1\nC0 D 0 3f\nC1 D S 1f \$ **FLOATING\nC2 S 0 2f\n.ends\n"]
+
+test rewrite-capacitor-same-nodes {two capacitors on one node pair are ordered by value text} -body {
+    merged::rewrite ".subckt a D S\nC0 D S 2f\nC1 D S 1f\n.ends\n" a {D S}
+} -result ".subckt a D S\nC0 D S 1f\nC1 D S 2f\n.ends\n"
+
+test rewrite-capacitor-garbled {a capacitor line without a value fails with its line number} -body {
+    merged::rewrite ".subckt a D S\nC0 D S\n.ends\n" a {D S}
+} -returnCodes error -result {line 2: cannot parse the capacitor line "C0 D S"}
+
+test rewrite-capacitor-after-end {capacitor lines after the last .ends fail} -body {
+    merged::rewrite ".subckt a D S\n.ends\nC0 D S 1f\n" a {D S}
+} -returnCodes error -result {merged: 1 capacitor lines follow no .ends}
+
 test rewrite-ports-differ {a layout whose ports are not the schematic's fails} -body {
     merged::rewrite ".subckt flat_copy OUT VDD\n.ends\n" pmos {VDD IN OUT}
 } -returnCodes error -result {line 1: the layout's ports "OUT VDD" are not the schematic's "VDD IN OUT"}
@@ -134,5 +152,34 @@ test schematic-unreadable {a schematic file that does not exist fails} -body {
 test magic-merge-three {three parallel nfets give one line with M=3 and mult=3, and one with another drain stays apart} -body {
     device_lines [extract_case]
 } -result {{X0 D G S B sky130_fd_pr__nfet_01v8 ad=0.675 pd=3.35 as=0.675 ps=3.35 w=1 l=0.15 M=3 mult=3} {X1 D2 G S B sky130_fd_pr__nfet_01v8 ad=0.675 pd=3.35 as=0.675 ps=3.35 w=1 l=0.15}}
+
+# Magic's order of parasitic capacitors changed in each of four extractions
+# of this cell before they were sorted.
+test magic-twice-same-bytes {two merged extractions of one drawn cell give the same bytes} -body {
+    set cell tg_n5_p5_l0p15_f1_inv
+    set gds [file join $root build gds $cell.gds]
+    if {![file exists $gds]} {
+        error "$gds is missing: make cells first"
+    }
+    set folder [makeDirectory twice]
+    file delete -force {*}[glob -nocomplain -directory $folder *]
+    file mkdir [file join $folder build gds] [file join $folder lib]
+    file copy $gds [file join $folder build gds]
+    file copy [file join $root lib transmission_gate.spice] [file join $folder lib]
+    set here [pwd]
+    cd $folder
+    set texts {}
+    try {
+        foreach run {1 2} {
+            exec env CELL=$cell {*}$::magic [file join $::root lib extract_merged.tcl] >& extract$run.log
+            set channel [open build/merged/$cell.spice]
+            lappend texts [read $channel]
+            close $channel
+        }
+    } finally {
+        cd $here
+    }
+    list [expr {[lindex $texts 0] eq [lindex $texts 1]}] [expr {[regexp -all -line {^C} [lindex $texts 0]] > 0}]
+} -result {1 1}
 
 cleanupTests
