@@ -58,7 +58,9 @@ proc biquad_deck::code_sources {codes vdd} {
         set code [dict get $codes $bank]
         for {set bit 0} {$bit < $bits} {incr bit} {
             set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-            lappend lines "v[string tolower $bank]t$bit [string tolower $bank]t$bit 0 dc $level"
+            set complement [expr {($code >> $bit) & 1 ? 0 : $vdd}]
+            set node [string tolower $bank]t$bit
+            lappend lines "v$node $node 0 dc $level" "v${node}b ${node}b 0 dc $complement"
         }
     }
     return $lines
@@ -84,9 +86,11 @@ proc biquad_deck::start_nodes {} {
 proc biquad_deck::write {path header netlist vdd ibias codes samples options} {
     variable vcm
     set ports {vdd 0 vcm ibias vin vout vlp p1 p1b p1e p1eb p2 p2b p2e p2eb}
-    dict for {bank bits} $biquad_deck::banks {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend ports [string tolower $bank]t$bit
+    foreach suffix {{} b} {
+        dict for {bank bits} $biquad_deck::banks {
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                lappend ports [string tolower $bank]t$bit$suffix
+            }
         }
     }
     set lines [list "calibrate bench of the biquad" ".include $header" ".include $netlist"]

@@ -91,7 +91,9 @@ proc calibrate::transient {channel codes samples vdd path} {
         set code [dict get $codes $bank]
         for {set bit 0} {$bit < $bits} {incr bit} {
             set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-            lappend commands "alter v[string tolower $bank]t$bit dc = $level"
+            set complement [expr {($code >> $bit) & 1 ? 0 : $vdd}]
+            set node [string tolower $bank]t$bit
+            lappend commands "alter v$node dc = $level" "alter v${node}b dc = $complement"
         }
     }
     set count [llength $samples]

@@ -36,11 +36,29 @@ vk3t1 k3t1 0 dc 0
 vk3t2 k3t2 0 dc {vdd}
 vk3t3 k3t3 0 dc 0
 
+* their complements
+vk1t0b k1t0b 0 dc {vdd}
+vk1t1b k1t1b 0 dc {vdd}
+vk1t2b k1t2b 0 dc {vdd}
+vk1t3b k1t3b 0 dc {vdd}
+vk1t4b k1t4b 0 dc 0
+vk2t0b k2t0b 0 dc {vdd}
+vk2t1b k2t1b 0 dc {vdd}
+vk2t2b k2t2b 0 dc {vdd}
+vk2t3b k2t3b 0 dc {vdd}
+vk2t4b k2t4b 0 dc {vdd}
+vk2t5b k2t5b 0 dc 0
+vk3t0b k3t0b 0 dc {vdd}
+vk3t1b k3t1b 0 dc {vdd}
+vk3t2b k3t2b 0 dc 0
+vk3t3b k3t3b 0 dc {vdd}
+
 * 0.15 V peak about the analog ground at the ideal f0 (bench/filter.tcl)
 vin vin 0 sin(0.55 0.15 833294.48)
 
 xdut vdd 0 vcm ibias vin vout vlp p1 p1b p1e p1eb p2 p2b p2e p2eb
 + k1t0 k1t1 k1t2 k1t3 k1t4 k2t0 k2t1 k2t2 k2t3 k2t4 k2t5 k3t0 k3t1 k3t2 k3t3
++ k1t0b k1t1b k1t2b k1t3b k1t4b k2t0b k2t1b k2t2b k2t3b k2t4b k2t5b k3t0b k3t1b k3t2b k3t3b
 + sc_biquad
 cout vout 0 0.25p
 clp vlp 0 0.25p

@@ -1,9 +1,10 @@
-on-resistance of the trim bit trim_n2_p2_l0p15, its signal gate enabled and its hold nfet on a disabled bit
+on-resistance of the trim bit trim_n2_p2_h0p42_l0p15, its signal gate enabled and its hold nfet on a disabled bit
 * The bit's largest group is 16 Ct, 55.305 fF at the high cap corner
 * (2.23 fF/um2 times (1.245 um)^2 a Ct), which the time constants use.
-xdut sig bit vcm en vdd 0 trim_n2_p2_l0p15
+xdut sig bit vcm en enb vdd 0 trim_n2_p2_h0p42_l0p15
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+venb enb 0 0
 vcm vcm 0 0.55
 vsig sig 0 0.7
 vbit bit 0 0.695
@@ -31,9 +32,11 @@ print r070_ohm
 let tau070_ns = r070_ohm * 55.305e-15 * 1e9
 print tau070_ns
 
-* disabled: EN low, the hold nfet joins BIT to VCM at 0.55 V, and SIG
+* disabled: EN low and ENB high, the hold nfet joins BIT to VCM at 0.55 V, and SIG
 * sits at VCM too, so the open gate adds no current
+let supply = v(vdd)
 alter ven dc=0
+alter venb dc=$&supply
 alter vsig dc=0.55
 alter vbit dc=0.545
 op

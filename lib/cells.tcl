@@ -8,10 +8,11 @@ lappend cells {transmission_gate {wn 10 wp 10 l 0.15 nf 2}}
 lappend cells {transmission_gate {wn 5 wp 5 l 0.15 nf 1 inverter 1}}
 
 # trim bits, one a bank bit: in the biquad schematic 1 um serves the groups
-# of 1 to 8 Ct, 2 um those of 16 Ct, 4 um those of 32 and 64 Ct
-lappend cells {trim_bit {wn 1 wp 1 l 0.15}}
-lappend cells {trim_bit {wn 2 wp 2 l 0.15}}
-lappend cells {trim_bit {wn 4 wp 4 l 0.15}}
+# of 1 to 8 Ct, 2 um those of 16 Ct, 4 um those of 32 and 64 Ct, whose
+# hold nfet is wider
+lappend cells {trim_bit {wn 1 wp 1 wh 0.42 l 0.15}}
+lappend cells {trim_bit {wn 2 wp 2 wh 0.42 l 0.15}}
+lappend cells {trim_bit {wn 4 wp 4 wh 1.2 l 0.15}}
 
 # capacitor arrays
 lappend cells {capacitor_array {groups {CA 4 CB 4} banks {CB {2 1}}}}

@@ -356,7 +356,9 @@ proc transmission_gate::wire_supplies {shapes plan {joined {}}} {
     set ground [lindex [lsort -real -index 1 $low] 0]
     set supply [lindex [lsort -real -index 3 $high] end]
     set rail_x1 [dict get $plan switch_x1]
-    if {[dict get $plan inverter]} {
+    if {[dict exists $plan rail_x1]} {
+        set rail_x1 [dict get $plan rail_x1]
+    } elseif {[dict get $plan inverter]} {
         set rail_x1 [expr {max([lindex [dict get $shapes inverter_n ring] 2], [lindex [dict get $shapes inverter_p ring] 2])}]
     }
     set port_vss [list [dict get $plan switch_x0] [lindex $ground 1] $rail_x1 [lindex $ground 3]]

@@ -156,6 +156,7 @@ set switches [list \
 # clock tracks
 set clock_nets {P1 P1B P2 P2B P1E P1EB P2E P2EB}
 set code_nets {K1T0 K1T1 K1T2 K1T3 K1T4 K2T0 K2T1 K2T2 K2T3 K2T4 K2T5 K3T0 K3T1 K3T2 K3T3}
+lappend code_nets {*}[lmap net $code_nets {string cat $net B}]
 set y [expr {$row_y - 3.8 - 1.2}]
 foreach net [concat $clock_nets $code_nets] {
     biquad::track $net $y $track_width
@@ -186,13 +187,16 @@ foreach {use cell a b ck ckb} $switches {
 
 # trim bits
 # The bits stand on the switches' VSS rail and reach up to their VDD rail on
-# metal 1, since the three sizes differ in height. Each bit's code pin falls
-# to a track of its own in the clock channel.
+# metal 1, since the three sizes differ in height. Each bit's code pin and
+# its complement fall to tracks of their own in the clock channel.
 set trim_pitch 7.0
 set x [expr {$x - $cell_pitch + 8.0}]
-foreach {bank size bits} {k1 {1 1 1 1 2} 5 k2 {1 1 1 2 4 4} 6 k3 {1 1 1 1} 4} {
+foreach {bank cells bits} {
+    k1 {trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n2_p2_h0p42_l0p15} 5
+    k2 {trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n2_p2_h0p42_l0p15 trim_n4_p4_h1p2_l0p15 trim_n4_p4_h1p2_l0p15} 6
+    k3 {trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15} 4} {
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set cell trim_n[lindex $size $bit]_p[lindex $size $bit]_l0p15
+        set cell [lindex $cells $bit]
         set pin_y [lindex [helpers::placed_port [dict create cell $cell x 0 y 0 transform ""] VSS] 2]
         set placed [helpers::place $cell $x [expr {$row_y - 3.3 - $pin_y}] "" x${bank}_bit$bit]
         foreach {port net} [list SIG bottom_$bank BIT bottom_${bank}_$bit] {
@@ -201,15 +205,17 @@ foreach {bank size bits} {k1 {1 1 1 1 2} 5 k2 {1 1 1 2 4 4} 6 k3 {1 1 1 1} 4} {
         }
         lassign [helpers::placed_port $placed VCM] - x0 y0 x1 y1
         biquad::from_metal3 VCM [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
-        # The code pin lies between metal 2 of the bit's own nets, so it
+        # The code pins lie between metal 2 of the bit's own nets, so each
         # steps right on metal 2 and falls on metal 4.
-        lassign [helpers::placed_port $placed EN] - x0 - x1 y1
-        set x_pin [expr {($x0 + $x1) / 2.0}]
-        set y_pin [expr {$y1 - 0.3}]
-        helpers::via1 $x_pin $y_pin
-        helpers::horizontal metal2 $x_pin [expr {$x_pin + 0.5}] $y_pin $stub_width
-        biquad::stack [expr {$x_pin + 0.5}] $y_pin
-        biquad::column [string toupper $bank]T$bit [expr {$x_pin + 0.5}] $y_pin
+        foreach {port suffix step} {EN {} 0.5 ENB B 1.3} {
+            lassign [helpers::placed_port $placed $port] - x0 - x1 y1
+            set x_pin [expr {($x0 + $x1) / 2.0}]
+            set y_pin [expr {$y1 - 0.3}]
+            helpers::via1 $x_pin $y_pin
+            helpers::horizontal metal2 $x_pin [expr {$x_pin + $step}] $y_pin $stub_width
+            biquad::stack [expr {$x_pin + $step}] $y_pin
+            biquad::column [string toupper $bank]T$bit$suffix [expr {$x_pin + $step}] $y_pin
+        }
         lassign [helpers::placed_port $placed VDD] - - - - y1
         helpers::vertical metal1 [expr {$x + 3.3}] [expr {$y1 - 0.1}] [expr {$row_y + 10.5}] 0.3
         set x [expr {$x + $trim_pitch}]

@@ -33,11 +33,11 @@ test samples-file {every sample of the run lands in the samples file} -body {
 test codes-to-sources {the trim sources follow the bits of each code} -body {
     run good {K1 1 K2 37 K3 8}
     set text [received good]
-    lmap source {vk1t0 vk1t1 vk2t0 vk2t1 vk2t2 vk2t5 vk3t3 vk3t0} {
+    lmap source {vk1t0 vk1t1 vk2t0 vk2t1 vk2t2 vk2t5 vk3t3 vk3t0 vk1t0b vk1t1b vk2t1b vk2t5b vk3t0b} {
         regexp -line "^alter $source dc = (\\S+)$" $text -> level
         set level
     }
-} -result {1.8 0 1.8 0 1.8 1.8 1.8 0}
+} -result {1.8 0 1.8 0 1.8 1.8 1.8 0 0 1.8 1.8 0 1.8}
 
 test one-thread {the ngspice session runs on one thread} -body {
     run good

@@ -11,12 +11,12 @@ proc named {parameters} {
 }
 
 test name-from-parameters {the three sizes are the three cells of lib/trim_bit.spice} -body {
-    list [named {wn 1 wp 1 l 0.15}] [named {wn 2 wp 2 l 0.15}] [named {wn 4 wp 4 l 0.15}]
-} -result {trim_n1_p1_l0p15 trim_n2_p2_l0p15 trim_n4_p4_l0p15}
+    list [named {wn 1 wp 1 wh 0.42 l 0.15}] [named {wn 2 wp 2 wh 0.42 l 0.15}] [named {wn 4 wp 4 wh 1.2 l 0.15}]
+} -result {trim_n1_p1_h0p42_l0p15 trim_n2_p2_h0p42_l0p15 trim_n4_p4_h1p2_l0p15}
 
 test defaults-merged {a missing parameter takes its default} -body {
     named {}
-} -result trim_n1_p1_l0p15
+} -result trim_n1_p1_h0p42_l0p15
 
 test garbled-list {a parameter list of odd length fails} -body {
     trim_bit::check {wn 2 wp}
@@ -54,9 +54,17 @@ test length-over-maximum {a length just over 0.5 um fails} -body {
     trim_bit::check {l 0.505}
 } -returnCodes error -result {trim_bit: parameter "l" = 0.505 is outside 0.15 to 0.5}
 
+test hold-under-minimum {a hold nfet just under the kit's 0.42 um fails} -body {
+    trim_bit::check {wh 0.415}
+} -returnCodes error -result {trim_bit: parameter "wh" = 0.415 is outside 0.42 to 2}
+
+test hold-over-maximum {a hold nfet just over 2 um fails} -body {
+    trim_bit::check {wh 2.005}
+} -returnCodes error -result {trim_bit: parameter "wh" = 2.005 is outside 0.42 to 2}
+
 test limits-pass {widths and length at their limits pass} -body {
-    named {wn 8 wp 1 l 0.5}
-} -result trim_n8_p1_l0p5
+    named {wn 8 wp 1 wh 2 l 0.5}
+} -result trim_n8_p1_h2_l0p5
 
 test off-grid {a width off the 5 nm grid fails} -body {
     trim_bit::check {wn 2.002}
