@@ -3,15 +3,14 @@ source [file join [file dirname [info script]] biquad_deck.tcl]
 namespace eval biquad_netlist {
     variable mim sky130_fd_pr__cap_mim_m3_1
 
-    # branch of each capacitor by its top and bottom net, as the biquad
-    # names them
+    # bottom net of each branch, as the biquad names them
     variable branches {
-        CA {vga vlp}
-        CB {vgb vout}
-        K0 {tb bottom_k0}
-        K1 {ta bottom_k1}
-        K2 {tb bottom_k2}
-        K3 {tb bottom_k3}
+        CA vlp
+        CB vout
+        K0 bottom_k0
+        K1 bottom_k1
+        K2 bottom_k2
+        K3 bottom_k3
     }
 }
 
@@ -219,14 +218,17 @@ proc biquad_netlist::banks {mims model} {
     set banks $biquad_deck::banks
     set ca [dict get $model ca]
     set dw [expr {[dict get $model dw] * 1.0e6}]
+
+    # Each branch and trim bit owns its capacitors by their bottom net alone,
+    # so that a top plate wired elsewhere (the fault k3_open) still counts
+    # in its bank and shows in the simulation rather than stopping the bench.
     set owners [dict create]
-    dict for {branch nets} $branches {
-        dict set owners [join $nets /] [list $branch fixed]
+    dict for {branch bottom} $branches {
+        dict set owners $bottom [list $branch fixed]
     }
     dict for {bank bits} $banks {
-        set top [lindex [dict get $branches $bank] 0]
         for {set bit 0} {$bit < $bits} {incr bit} {
-            dict set owners "$top/bottom_[string tolower $bank]_$bit" [list $bank $bit]
+            dict set owners "bottom_[string tolower $bank]_$bit" [list $bank $bit]
         }
     }
     set sums [dict create]
@@ -235,10 +237,10 @@ proc biquad_netlist::banks {mims model} {
         if {$top eq "vss" && $bottom eq "vss"} {
             continue
         }
-        if {![dict exists $owners $top/$bottom]} {
+        if {![dict exists $owners $bottom]} {
             error "biquad_netlist: a MIM from $top to $bottom belongs to no branch"
         }
-        set key [join [dict get $owners $top/$bottom] /]
+        set key [join [dict get $owners $bottom] /]
         set value [expr {$count * $ca * ($w + $dw) * ($l + $dw)}]
         if {[dict exists $sums $key]} {
             set value [expr {$value + [dict get $sums $key]}]

@@ -51,6 +51,15 @@ test banks-missing-bit {a bank bit without a capacitor fails} -body {
     biquad_netlist::banks [biquad_netlist::mims [file join $cases missing_bit.spice] sc_biquad] [biquad_netlist::model [header nom]]
 } -returnCodes error -result {biquad_netlist: the netlist has no capacitor of K3 bit 3}
 
+# The fault k3_open joins the K3 top plates to VCM, and the bench must still
+# read the bank so that the simulation shows the fault.
+test banks-top-moved {capacitors count in their branch by the bottom net} -body {
+    set banks [biquad_netlist::banks [biquad_netlist::mims [file join $cases k3_top_vcm.spice] sc_biquad] [biquad_netlist::model [header nom]]]
+    list [near [dict get $banks K3 fixed] 19.845e-15 1e-9] \
+        [near [lindex [dict get $banks K3 bits] 3] 2.645e-15 1e-9] \
+        [llength [dict get $banks K3 bits]]
+} -result {1 1 4}
+
 test banks-foreign {a MIM on no branch fails} -body {
     biquad_netlist::banks [biquad_netlist::mims [file join $cases foreign.spice] sc_biquad] [biquad_netlist::model [header nom]]
 } -returnCodes error -result {biquad_netlist: a MIM from tb to stray belongs to no branch}
