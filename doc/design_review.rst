@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table tracks the cases of the design review of the architecture, its second review, a later reading of the plan and the specification, the review of the K3 bank change and the review of the simulation netlist, views and bandgap parts, together with the matters that the second review left to the designers. Each row names the test or run that covers it. Where that part is not built yet, the row names the part of the plan that will cover it and the pending row that keeps it open.
+This table tracks the cases of the design review of the architecture, its second review, a later reading of the plan and the specification, the review of the K3 bank change, the review of the simulation netlist, views and bandgap parts and the review of the extracted loss, trim headroom and the restored k3_halved, together with the matters that the second review left to the designers. Each row names the test or run that covers it. Where that part is not built yet, the row names the part of the plan that will cover it and the pending row that keeps it open.
 
 First review
 ------------
@@ -49,7 +49,7 @@ First review
      - The CI time was undercounted.
      - serious
      - Two transients a sample, one ngspice process a corner in pipe mode, and a recount of every configuration and fault.
-     - tests/run prints the time of each ``signoff run`` and of the whole CI. ``taskset -c 0,1 bash .ci/run`` on a clean clone of 313de7c with an empty HOME took 2419 s, of which ``signoff run signoff/sc_biquad.toml`` took 2198 s on the schematic. On the extracted block the transient is about 1.5 times as long (section "Biquad layout and extraction" below), so CI on two cores is expected to pass 60 minutes. It was not measured on two cores, and the miss is pending (``unmet:run:ci_time``).
+     - tests/run prints the time of each ``signoff run`` and of the whole CI. ``taskset -c 0,1 bash .ci/run`` on a clean clone of 313de7c with an empty HOME took 2419 s, of which ``signoff run signoff/sc_biquad.toml`` took 2198 s on the schematic. With the biquad extracted and its trim codes on complement pins, the same command on a clean clone of 80fd288 took 2896 s and passed (T3 below).
    * - R8
      - At the low cap corner the K1 and K2 banks reached only +3.96% of f0.
      - minor
@@ -59,7 +59,7 @@ First review
      - The halved K3 reached 80% of the ideal at the high cap corner, not 78%.
      - minor
      - Numbers corrected in the plan.
-     - The fault ``k3_halved``, which the wide K3 bank of L2 now trims back, so it is caught before trim on the row ``q_untrimmed_tt`` at the typical corner and no longer at every corner. The fault runs at a release only (pending ``unmet:fault:k3_halved_in_ci``).
+     - The fault ``k3_halved``, which the wide K3 bank of L2 now trims back, so it is caught before trim on the row ``q_untrimmed_tt`` at the typical corner and no longer at every corner. It runs in CI. In the two-core CI run of 80fd288 the halved copy gave an untrimmed Q of +40.10% at tt against the row's +30%, and the faults check caught it.
    * - R10
      - A 45 MHz OTA left about 2.1% of settling error in the phase-2 cascade.
      - serious
@@ -87,7 +87,7 @@ Second review
      - One transient of the transistor-level biquad took 64 s against a budget of 15 s.
      - fatal
      - The budget is 30 s a transient, the trim switches are cut to one inverter a bit, and the stimulus to 16 and 16 periods if Q stays within 0.2%.
-     - One transient of the schematic with five-device trim bits took 21 s at tt on an idle core, and the burst stays at 16 periods (section "Calibration on the schematic" below). On the merged extraction of the layout it took 31.6 s, over the budget, and no lever has been applied yet (pending ``unmet:run:transient_time``). The calibrate bench prints transient_s for every run.
+     - One transient of the schematic with five-device trim bits took 21 s at tt on an idle core, and the burst stays at 16 periods (section "Calibration on the schematic" below). On the merged extraction of the layout it took 31.6 s with five-device bits and one other run beside it. With complement trim pins and three-device bits it took 28.5 s to 35.4 s on an idle core under signoff's ngspice start-up file, over the 25 s of the architecture's CI table (T3 below, pending ``unmet:run:transient_time``). The calibrate bench prints transient_s for every run.
    * - S2
      - With IBIAS at 7.5 uA the slow hot corner missed the settling row, and enough current there broke the supply row at the fast corners.
      - serious
@@ -132,7 +132,7 @@ These cases came from reading the plan and the specification, without simulation
      - The K3 bank was kept to 7 Ct so that a halved fixed K3 could not be trimmed back. That made the design weaker so that a planted fault is caught, and moved the cost into the OTA's settling budget.
      - serious
      - K3 keeps its 2 Cu and gets a fourth bit of Ct. Its untrimmed code stays at 4, where it is within 0.3% of the ideal K3 at the typical cap corner, so the new reach lies above it. The full code reaches 49%, 58% and 66% above the ideal K3 at the low, typical and high cap corners. The trim pins become K3T[3:0]. The wide bank trims a halved K3 back within the ``q`` row, so the fault ``k3_halved`` stays and is caught before trim, on the project's row ``q_untrimmed_tt``. The fault ``k3_open`` disconnects the whole K3 branch and is a second fault, on the trimmed ``q`` row, run at a release only (``release = true``).
-     - The ``design-counts`` and ``k3-design-span`` cases of the trim-span test judge the project's counts at the three cap corners. The row ``q_untrimmed_tt`` is met on the extracted biquad, and the two faults are in signoff/sc_biquad.toml at a release only (pending ``unmet:fault:k3_halved_in_ci``).
+     - The ``design-counts`` and ``k3-design-span`` cases of the trim-span test judge the project's counts at the three cap corners. The row ``q_untrimmed_tt`` is met on the extracted biquad. ``k3_halved`` runs in CI and is caught there, and ``k3_open`` runs at a release only (section "Extracted loss, trim headroom and the restored k3_halved" below).
    * - L3
      - Each process corner carries one IBIAS, 9 uA at the slow ones, while the bandgap may hand a slow die up to 11 uA, where its stacked devices have less headroom.
      - serious
@@ -162,12 +162,12 @@ These cases came from a hand calculation and a linear model of the biquad.
      - A window of 10% on untrimmed Q has no margin on the clean design, whose reference deck gave +10%. A clean design failing it would leave the halved-K3 fault unjudged.
      - serious
      - The project's row ``q_untrimmed_tt`` holds untrimmed Q at the typical corner within -15% to +30% of the ideal, inside the K3 bank's correction range and at least 30% from the Q of a halved K3.
-     - The row ``q_untrimmed_tt``, met on the extracted block at -10.3%, and the fault ``k3_halved``, which must fail it. The fault runs at a release only, because the faults check reruns the whole spec (pending ``unmet:fault:k3_halved_in_ci``).
+     - The row ``q_untrimmed_tt``, met on the extracted block at -10.19%, and the fault ``k3_halved``, which fails it in CI at +40.10%. That is 10.1 points outside the window rather than the 30 of the fix, because the clean extracted block starts 10.19% low (V2 below).
    * - T3
      - The CI recount of 59 min on two cores leaves no margin, and its 30 s a transient is not measured with fifteen trim bits.
      - serious
      - ``k3_open`` runs at a release only, the model load is counted apart, and the transient is timed again on the first extraction.
-     - tests/run prints the time of each ``signoff run`` and of the whole CI. ``taskset -c 0,1 bash .ci/run`` on a clean clone of 313de7c with an empty HOME took 2419 s, of which ``signoff run signoff/sc_biquad.toml`` took 2198 s on the schematic. The transient counts are in the section "Calibration on the schematic" below. On two cores CI took 575 s on signoff's own extraction and 127 s on the merged simulation netlists (see below). The first extracted transient took 31.6 s (section "Biquad layout and extraction" below).
+     - tests/run prints the time of each ``signoff run`` and of the whole CI. ``taskset -c 0,1 bash .ci/run`` on a clean clone of 313de7c with an empty HOME took 2419 s, of which ``signoff run signoff/sc_biquad.toml`` took 2198 s on the schematic. The transient counts are in the section "Calibration on the schematic" below. On two cores CI took 575 s on signoff's own extraction and 127 s on the merged simulation netlists (see below). The extracted biquad's transient and two-core CI times are in the subsection below.
    * - T4
      - The middle code 8 of the four-bit K3 bank puts K3 21% high and Q about 17% low at the typical corner, so a bench run there would fail ``q_untrimmed_tt`` on a clean design.
      - minor
@@ -213,6 +213,61 @@ The figures of both netlists were compared by ``signoff run signoff/primitives.t
 
 ``signoff sim signoff/primitives.toml pair_offset --samples 300`` gave a sigma of 0.933 mV with the configuration of db1fb1c and 1.027 mV with that of d30ea52. The sampling error of a 300-sample sigma is about sigma over the square root of 598, 0.038 mV and 0.042 mV, and the difference of 0.094 mV is 1.65 times the 0.057 mV standard error of a difference of two such sigmas, within twice it. Both faults of the OTA's configuration, ``startup_off`` and ``ring_gap_ota``, are caught with the merged netlists, and their builds write the merged netlist again.
 
+The extracted biquad
+^^^^^^^^^^^^^^^^^^^^
+
+Commit aecc70a gave the trim codes complement pins, as the architecture's CI time section calls for when the extracted transient takes more than 25 s. Each trim bit lost its inverter, the block's merged netlist went from 149 to 119 transistors, and ngspice's count of equations from 861 to 726. One transient of the calibrate bench at tt at the untrimmed codes was timed by the bench's transient_s, with the model load apart, on an otherwise idle machine with one ngspice pinned to one core (``taskset -c 3``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - run
+     - runs
+     - transient
+   * - five-device bits (layout of 3fa3124), driver outside the repository, no signoff start-up file
+     - 1
+     - 33.9 s
+   * - three-device bits (layout of aecc70a), the same driver
+     - 1
+     - 24.9 s
+   * - three-device bits, the bench alone, no start-up file
+     - 3
+     - 23.9 s to 24.7 s
+   * - three-device bits, the bench with signoff's start-up file
+     - 6
+     - 28.5 s to 35.4 s, median 31.3 s
+   * - three-device bits, signoff's start-up file less its ``ngbehavior=hsa`` line
+     - 2
+     - 23.8 s and 28.6 s
+
+signoff starts every ngspice with its own start-up file, which sets the HSPICE compatibility mode among other things, and with that file the transient takes about 30% longer. Repeated runs on one idle core spread by about a fifth. So a CI transient takes about 31 s against the 25 s of the table, and ``unmet:run:transient_time`` stays with that figure. The parasitic capacitors are not a lever, and the stimulus, already 16 and 16 periods, is the only lever of the CI time section left.
+
+``taskset -c 0,1 bash .ci/run`` on a clean clone of 80fd288 with an empty HOME took 2896 s and passed 339 tests with two listed misses. The release run of the same commit ran on four of the other cores for its first 22 minutes, and a calibrate run on signoff's own "rc" extraction on two more throughout, so the figure is not that of an idle machine. The four configurations run side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - part of the two-core run of 80fd288
+     - time
+   * - ``signoff run signoff/primitives.toml``
+     - 156 s
+   * - ``signoff run signoff/ota.toml``
+     - 227 s
+   * - ``signoff run signoff/sc_biquad.toml``, whole
+     - 2629 s
+   * - of which the spec check, seven corner runs and 40 samples
+     - 2500 s
+   * - of which the faults check, ``switch_open`` and ``k3_halved``
+     - 127 s
+   * - ``signoff run signoff/bandgap.toml``
+     - 2 s
+   * - ``.ci/run``, whole
+     - 2896 s
+
+The 40 samples took 103 transients, 23 of them with a third. transient_s lay between 28.8 s and 116.7 s, the longest at the corner runs while the other three configurations shared the two cores. The pending row ``unmet:run:ci_time`` is removed. The architecture's CI table gave 27 minutes to the biquad and 3 to ``k3_halved``, and the biquad took 44 minutes with it. With the table's estimates for the parts still to come (behaviour bench and model faults 4 minutes, noise bench 3, bandgap 6, views 2), two-core CI would take about 63 minutes, over its 60. The next issue that adds a bench measures it again.
+
 Review of the simulation netlist, views and bandgap parts
 ---------------------------------------------------------
 
@@ -236,7 +291,7 @@ These cases came from reading the plan, small Magic extractions and short ngspic
      - Merging brings an extraction back to the schematic's device count at best, so fifteen trim bits of five devices make the transient about 24 s, and bursts of 32 periods do not fit in CI.
      - serious
      - The transient may take at most 25 s, the CI table is redone with the model loads counted, 32-period bursts are withdrawn, and complement trim pins are the first lever if the first extracted transient is over.
-     - CI on two cores, 127 s at d30ea52 (T3 above). With the merged extractions of the array, switches, OTAs and bias network in place of their schematics the transient took as long as the schematic's, 22.5 s against 22.3 s. The first transient of the extracted block took 31.6 s, over the 25 s (pending ``unmet:run:transient_time``).
+     - CI on two cores, 127 s at d30ea52 (T3 above). With the merged extractions of the array, switches, OTAs and bias network in place of their schematics the transient took as long as the schematic's, 22.5 s against 22.3 s. The first transient of the extracted block took 31.6 s. Complement trim pins cut the block's merged netlist from 149 to 119 transistors, and the transient to 28.5 s to 35.4 s on an idle core under signoff's start-up file, still over the 25 s (T3 below, pending ``unmet:run:transient_time``).
    * - U3
      - The bandgap's VBE is taken at a current set by an absolute res_xhigh_po resistor, whose temperature coefficient ngspice drops, so a reference tuned flat in ngspice is about 0.7% high at 125 C.
      - serious
@@ -252,6 +307,46 @@ These cases came from reading the plan, small Magic extractions and short ngspic
      - minor
      - The fourth attempt uses a lever not yet tried, on the drawn OTA, and the miss is costed on the biquad by peak gain and Q at a 0.15 V input.
      - The fourth attempt is not made yet. The row stays pending with its three attempts (``ota:spec:output_low``), and its cost on the biquad, peak gain and Q at a 0.15 V input against a small one, is not measured yet.
+
+Review of the extracted loss, trim headroom and the restored k3_halved
+-----------------------------------------------------------------------
+
+These cases came from reading the plan as changed after the first extraction of the whole biquad, against the specification and the figures of commit 3fa3124. The study, the mend and the headroom row that answer V2, V4 and V5 are built by the issue on the extracted loss and trim headroom, which follows this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The CI table estimated 52 minutes from 2.2 transients a condition and 25 s a transient, while the extracted block needs 2.6, and ``k3_halved`` comes back into CI with a rebuild and a calibrate run of its own.
+     - serious
+     - The table is redone from the measured two-core run, with the parts still to come estimated and ``k3_halved`` priced with its build and calibrate run.
+     - The two-core run of 80fd288 with ``k3_halved`` in CI, 2896 s, and its parts (T3 above). The faults check took 127 s. With the table's estimates for the parts still to come, two-core CI would take about 63 minutes, so the figure is measured again at every issue that adds a bench.
+   * - V2
+     - Re-centring the K3 bank by shrinking its fixed part would shrink what ``k3_halved`` halves, and the halved copy sits only about 10 points outside the ``q_untrimmed_tt`` window.
+     - serious
+     - Every change to the loss or to the K3 bank measures the halved copy again, which must stay at least 10 points outside. If the fixed part must shrink, the patch halves every K3 unit at the untrimmed code.
+     - Open. The halved copy gave +40.10% at tt against +30% in the two-core CI run of 80fd288, 10.1 points outside. The loss is not mended yet, so it has not been measured after a mend.
+   * - V3
+     - Settling the parasitics setting to save CI time could drop the coupling capacitors that carry most of the loss, and the agreement with signoff's own extraction was shown on the OTA only.
+     - serious
+     - The parasitic capacitors are no lever for CI time, the merged netlist keeps every capacitor that Magic extracts, and the biquad's calibrate figures at tt are compared once with signoff's own extraction.
+     - The comparison at tt in the section "Biquad layout and extraction" below, on the layout of aecc70a.
+   * - V4
+     - K1 sits on its top code at both hot corners, but the study ran at tt and ss_hot only, and a mend sized at ss_hot need not move ff_hot.
+     - serious
+     - The study runs at tt, ss_hot and ff_hot and names the cause at each. The 40-sample runs at ss_hot and ff_hot are made once the banks are final and before every release, and the datasheet gives their least headroom.
+     - Open. The study and the hot-corner sample runs are not made, and the calibrate bench does not print headroom yet. In the CI run of 80fd288 K1 lands on 31 at ss_hot and ff_hot and K3 on 1 at ss_hot.
+   * - V5
+     - More amplifier bandwidth at the same second pole breaks the OTA's 60-degree row, and the current is bounded by the supply row.
+     - serious
+     - The amplifiers' speed is the last lever, with the measured margins stated, and wiring, shielding and the phase split come first.
+     - Open until the mend. Before it, the biquad's supply row gives 306.6 uA at ff_cold in the CI run of 80fd288 and the extracted OTA's phase margin 61.0 degrees at ss_hot_ibias_high in the same run.
 
 Calibration on the schematic
 ----------------------------
@@ -328,11 +423,55 @@ One transient at the bench's settings took 21.2 s at tt on an otherwise idle cor
 Biquad layout and extraction
 ----------------------------
 
-The biquad is laid out whole by blocks/sc_biquad/sc_biquad.tcl (its reference page is "Switched-capacitor bandpass biquad"). It passes drc, lvs and pex in ``signoff run signoff/sc_biquad.toml``, and every row of the configuration runs on the merged extraction of the layout. The bounding box is 96,485 um2, against the plan's estimate of 30,000 um2 and the limit of 150,000 um2. The channel router gives every net a track, and the amplifier column, which is as wide as an OTA, stands beside the array rather than beside the switch row, so the area is about three times the estimate.
+The biquad is laid out whole by blocks/sc_biquad/sc_biquad.tcl (its reference page is "Switched-capacitor bandpass biquad"). It passes drc, lvs and pex in ``signoff run signoff/sc_biquad.toml``, and every row of the configuration runs on the merged extraction of the layout. The bounding box is 102,356 um2 since the complement trim pins of aecc70a, and was 96,485 um2 before, against the plan's estimate of 30,000 um2 and the limit of 150,000 um2. The channel router gives every net a track, and the amplifier column, which is as wide as an OTA, stands beside the array rather than beside the switch row, so the area is about three times the estimate. The fifteen complement lines added the second channel's fifteen tracks.
 
-The first transient of the calibrate bench on the extracted block took 31.6 s at tt with one other transient beside it on eight cores, against 21.2 s for the schematic and the 25 s that the CI table allows. In the whole ``signoff run signoff/sc_biquad.toml``, with eight runs side by side, the printed transient_s lay between 34.6 s and 41.3 s at the seven corner runs and between 34.9 s and 51.3 s over the 40 samples, of which 27 took a third transient. The run took 731 s of spec on eight cores. The architecture's levers (a shorter stimulus, complement trim pins, then the parasitics setting) have not been tried. The extraction is the "c" setting, and the comparison with "rc" at tt has not been run (pending ``unbuilt:run:rc_comparison``).
+At 3fa3124, with five-device trim bits, the first transient of the calibrate bench on the extracted block took 31.6 s at tt with one other transient beside it on eight cores, against 21.2 s for the schematic and the 25 s that the CI table allows. In the whole ``signoff run signoff/sc_biquad.toml``, with eight runs side by side, the printed transient_s lay between 34.6 s and 41.3 s at the seven corner runs and between 34.9 s and 51.3 s over the 40 samples, of which 27 took a third transient. The run took 731 s of spec on eight cores. The complement trim pins came next, and their times are in T3 above. The merged netlist is extracted with the "c" setting and keeps every capacitor that Magic extracts. Its comparison with signoff's own extractions is below.
 
-On the extracted block the untrimmed Q lies 10.3% below the ideal at tt, against 3.7% on the schematic, and 22.2% below at ss_hot. The trim takes every corner and sample back within 3.1% of Q. The cause of the lower untrimmed Q has not been analysed.
+The merged netlist was compared with signoff's own "c" extraction of the layout of aecc70a by ``signoff sim CONFIG calibrate --corner tt --samples 0``, once with signoff/sc_biquad.toml and once with a copy outside the repository that names ``parasitics = "c"`` in place of the merged netlist. Each run also makes the tt condition at 11 uA of the ``ibias_high`` rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - netlist at tt
+     - f0 untrimmed
+     - Q untrimmed
+     - codes
+     - f0 trimmed
+     - Q trimmed
+     - transient
+   * - merged, 10 uA
+     - -1.0304%
+     - -10.189%
+     - 24, 27, 2
+     - -0.0484%
+     - +1.112%
+     - 27.7 s
+   * - signoff's "c", 10 uA
+     - -1.0286%
+     - -10.190%
+     - 24, 27, 2
+     - -0.0439%
+     - +1.130%
+     - 198.2 s
+   * - merged, 11 uA
+     - -0.761%
+     - -8.335%
+     - 21, 29, 3
+     - -0.101%
+     - -2.893%
+     - 27.5 s
+   * - signoff's "c", 11 uA
+     - -0.756%
+     - -8.353%
+     - 22, 28, 3
+     - -0.028%
+     - -2.480%
+     - 196.9 s
+
+The untrimmed peak gain was -1.0416 dB on the merged netlist and -1.0418 dB on signoff's, and the trimmed one -0.0802 dB and -0.0796 dB, both at 10 uA. The untrimmed figures agree within 0.02 points, so the merged netlist keeps the loss. At 11 uA the two runs chose codes one LSB of K1 and K2 apart, and the trimmed Q differs by 0.41 points, well inside the row's 10%. Signoff's extraction keeps every finger as a device, and its transient took about seven times as long with two runs side by side.
+
+On the extracted block the untrimmed Q lies 10.3% below the ideal at tt, against 3.7% on the schematic, and 22.2% below at ss_hot. The trim takes every corner and sample back within 3.1% of Q. The probe of the architecture's section "Extracted loss and trim headroom" places most of the loss in coupling capacitors of the array and the top cell's wiring. The project's own study at tt, ss_hot and ff_hot is not made yet.
 
 Left to the designers
 ---------------------
@@ -354,4 +493,4 @@ The second review named five matters that no reviewer covered and left them to t
    * - The VCM buffer driving the switched load
      - Not covered yet (pending ``unbuilt:cell:bandgap``).
    * - Whether the DRC, LVS and ring fault patches fail their checks
-     - ``mim_spacing`` fails drc and ``ring_gap`` fails the ring-continuity check in ``signoff run signoff/primitives.toml``, whose faults check plants each in a copy and requires the named failure. ``ring_gap`` leaves the left side out of every ring of the pair, mirror and ring cells. ``ring_gap_ota`` erases the left side of the OTA's outer ring and fails the ring-continuity check in ``signoff run signoff/ota.toml``. The LVS fault ``switch_open`` leaves one terminal of the K1 sampling switch unjoined in the biquad's layout and must fail lvs in ``signoff run signoff/sc_biquad.toml``.
+     - ``mim_spacing`` fails drc and ``ring_gap`` fails the ring-continuity check in ``signoff run signoff/primitives.toml``, whose faults check plants each in a copy and requires the named failure. ``ring_gap`` leaves the left side out of every ring of the pair, mirror and ring cells. ``ring_gap_ota`` erases the left side of the OTA's outer ring and fails the ring-continuity check in ``signoff run signoff/ota.toml``. The LVS fault ``switch_open`` leaves one terminal of the K1 sampling switch unjoined in the biquad's layout and fails lvs in ``signoff run signoff/sc_biquad.toml`` within the two-core CI run of 80fd288.

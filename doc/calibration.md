@@ -4,7 +4,7 @@
 
 The calibration follows the compensation method of the paper "Switched-Capacitor Circuits with Reduced Influences of Parasitic Capacitances, Switch Resistances and Amplifier Non-Idealities" (section "Optimization Method for Compensation of Non-Idealities"), with the capacitor values replaced by the three trim codes. It runs as the command bench bench/calibrate.tcl of signoff/sc_biquad.toml, once for each corner and mismatch sample. The block is simulated on the merged extraction of its layout, build/merged/sc_biquad.spice.
 
-For each corner or sample the bench writes one deck around the header and netlist that signoff gives, starts one ngspice process in pipe mode, and changes only the trim sources between transients. The first transient runs at the untrimmed codes (K1 16, K2 32, K3 4). A Gauss-Newton step chooses new codes, a second transient runs at them, and a third runs only when the second moves the best code. The untrimmed figures come from the first transient and the trimmed figures from the last.
+For each corner or sample the bench writes one deck around the header and netlist that signoff gives, starts one ngspice process in pipe mode, and changes only the trim sources between transients, each code together with its complement. The first transient runs at the untrimmed codes (K1 16, K2 32, K3 4). A Gauss-Newton step chooses new codes, a second transient runs at them, and a third runs only when the second moves the best code. The untrimmed figures come from the first transient and the trimmed figures from the last.
 
 | file | content |
 |---|---|
@@ -35,7 +35,7 @@ One linear least-squares fit of order 2 is made to VOUT and VLP together, with a
 
 The residual holds a0, the deviations of a1, a2, b1 and b2 from their ideal values, the measured K1 less 0.5204, and a3, a4, b3 and b4. The ideal values are recomputed from K0 to K3 at run time.
 
-The Jacobian with respect to the three codes comes from the ideal transfer function and the bank weights. The bench takes every MIM of the netlist through its subcircuits, sums ca (W + dw)(L + dw) by branch and by trim bit with the ca and dw of the MIM parameters that the corner's header loads, and forms each ratio from those sums. A code's step is the mean LSB of its bank.
+The Jacobian with respect to the three codes comes from the ideal transfer function and the bank weights. The bench takes every MIM of the netlist through its subcircuits, sums ca (W + dw)(L + dw) by branch and by trim bit, each known by its bottom net, with the ca and dw of the MIM parameters that the corner's header loads, and forms each ratio from those sums. A code's step is the mean LSB of its bank.
 
 The solver finds the least-squares optimum of the linear model inside the code ranges by trying each bank free or held at either bound, rounds it, and compares the 27 neighbouring codes by the linear model. check/trim_scipy.py solves the same residual, Jacobian and bounds with scipy.optimize.least_squares and rounds its answer. The largest difference between the two over the three banks and over every step of the run is printed as solver_gap_lsb.
 

@@ -35,7 +35,7 @@ The table is printed by `tclsh doc/parameters.tcl transmission_gate` from the ge
 |---|---|---|
 | tg_n20_p20_l0p15_f4 | K2 branch switch | 4.93 um by 14.29 um |
 | tg_n10_p10_l0p15_f2 | switch of the K1, K0 and K3 branches | 3.97 um by 14.29 um |
-| tg_n5_p5_l0p15_f1_inv | trim bit switch with its own inverter | 6.02 um by 14.29 um |
+| tg_n5_p5_l0p15_f1_inv | static switch with its own inverter, not used in the biquad | 6.02 um by 14.29 um |
 
 ## Characterisation
 

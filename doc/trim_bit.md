@@ -43,7 +43,7 @@ A Ct is 2.23 fF/um2 times (1.245 um)^2, 3.457 fF, at the high cap corner.
 
 ## Characterisation
 
-`signoff run signoff/primitives.toml` at the commit that brought in the complement pins (see the log of lib/trim_bit.tcl) finds each cell clean on the full DRC deck and matched to lib/trim_bit.spice in LVS (3 devices and 7 ports). The figures below are from the spec check of that run, on the extracted layout (build/merged), at each of the five corners of the locked limits. The benches bench/trim_resistance_n1.sp, _n2.sp and _n4.sp hold SIG at the node voltage and BIT 5 mV below it with EN high and ENB low, and then, with EN low and ENB at VDD, VCM at 0.55 V and BIT 5 mV below it. The time constants take the size's largest group at the high cap corner at every corner.
+`signoff run signoff/primitives.toml` at commit aecc70a finds each cell clean on the full DRC deck and matched to lib/trim_bit.spice in LVS (3 devices and 7 ports). The figures below are from the spec check of that run, on the extracted layout (build/merged), at each of the five corners of the locked limits. The benches bench/trim_resistance_n1.sp, _n2.sp and _n4.sp hold SIG at the node voltage and BIT 5 mV below it with EN high and ENB low, and then, with EN low and ENB at VDD, VCM at 0.55 V and BIT 5 mV below it. The time constants take the size's largest group at the high cap corner at every corner.
 
 | row | figure | limit | worst | corner | met |
 |---|---|---|---|---|---|
