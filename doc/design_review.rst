@@ -132,7 +132,7 @@ These cases came from reading the plan and the specification, without simulation
      - The K3 bank was kept to 7 Ct so that a halved fixed K3 could not be trimmed back. That made the design weaker so that a planted fault is caught, and moved the cost into the OTA's settling budget.
      - serious
      - K3 keeps its 2 Cu and gets a fourth bit of Ct. Its untrimmed code stays at 4, where it is within 0.3% of the ideal K3 at the typical cap corner, so the new reach lies above it. The full code reaches 49%, 58% and 66% above the ideal K3 at the low, typical and high cap corners. The trim pins become K3T[3:0]. The wide bank trims a halved K3 back within the ``q`` row, so the fault ``k3_halved`` stays and is caught before trim, on the project's row ``q_untrimmed_tt``. The fault ``k3_open`` disconnects the whole K3 branch and is a second fault, on the trimmed ``q`` row, run at a release only (``release = true``).
-     - The ``design-counts`` and ``k3-design-span`` cases of the trim-span test judge the project's counts at the three cap corners. The row ``q_untrimmed_tt`` is met on the extracted biquad. ``k3_halved`` runs in CI and is caught there, and ``k3_open`` runs at a release only (section "Extracted loss, trim headroom and the restored k3_halved" below).
+     - The ``design-counts`` and ``k3-design-span`` cases of the trim-span test judge the project's counts at the three cap corners. The row ``q_untrimmed_tt`` is met on the extracted biquad. ``k3_halved`` runs in CI and is caught there, and ``k3_open`` runs at a release only. ``signoff run signoff/sc_biquad.toml --release`` at 80fd288 did not catch ``k3_open``, because the calibrate bench stopped on the K3 capacitors whose top plates the fault moves to VCM. The bench now finds each branch by its bottom net, and the release run of 28ad5fd caught the fault on the q row at all five corners, with a trimmed Q of +366% to +1632%.
    * - L3
      - Each process corner carries one IBIAS, 9 uA at the slow ones, while the bandgap may hand a slow die up to 11 uA, where its stacked devices have less headroom.
      - serious
