@@ -191,12 +191,10 @@ foreach {use cell a b ck ckb} $switches {
 # its complement fall to tracks of their own in the clock channel.
 set trim_pitch 7.0
 set x [expr {$x - $cell_pitch + 8.0}]
-foreach {bank cells bits} {
-    k1 {trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n2_p2_h0p42_l0p15} 5
-    k2 {trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n2_p2_h0p42_l0p15 trim_n4_p4_h1p2_l0p15 trim_n4_p4_h1p2_l0p15} 6
-    k3 {trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15 trim_n1_p1_h0p42_l0p15} 4} {
+set trim_cells {1 trim_n1_p1_h0p42_l0p15 2 trim_n2_p2_h0p42_l0p15 4 trim_n4_p4_h1p2_l0p15}
+foreach {bank size bits} {k1 {1 1 1 1 2} 5 k2 {1 1 1 2 4 4} 6 k3 {1 1 1 1} 4} {
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set cell [lindex $cells $bit]
+        set cell [dict get $trim_cells [lindex $size $bit]]
         set pin_y [lindex [helpers::placed_port [dict create cell $cell x 0 y 0 transform ""] VSS] 2]
         set placed [helpers::place $cell $x [expr {$row_y - 3.3 - $pin_y}] "" x${bank}_bit$bit]
         foreach {port net} [list SIG bottom_$bank BIT bottom_${bank}_$bit] {
