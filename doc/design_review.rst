@@ -243,30 +243,38 @@ Commit aecc70a gave the trim codes complement pins, as the architecture's CI tim
 
 signoff starts every ngspice with its own start-up file, which sets the HSPICE compatibility mode among other things, and with that file the transient takes about 30% longer. Repeated runs on one idle core spread by about a fifth. So a CI transient takes about 31 s against the 25 s of the table, and ``unmet:run:transient_time`` stays with that figure. The parasitic capacitors are not a lever, and the stimulus, already 16 and 16 periods, is the only lever of the CI time section left.
 
-``taskset -c 0,1 bash .ci/run`` on a clean clone of 80fd288 with an empty HOME took 2896 s and passed 339 tests with two listed misses. The release run of the same commit ran on four of the other cores for its first 22 minutes, and a calibrate run on signoff's own "rc" extraction on two more throughout, so the figure is not that of an idle machine. The four configurations run side by side.
+``taskset -c 0,1 bash .ci/run`` on a clean clone of 80fd288 with an empty HOME took 2896 s and passed 339 tests with two listed misses. The release run of the same commit ran on four of the other cores for its first 22 minutes, and calibrate runs on signoff's own extractions on two more throughout. The same command on b5def3c, which adds one unit test, took 2876 s with two other cores busy and the rest idle, and wrote the same spec/values.csv. The four configurations run side by side.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 50 25 25
 
-   * - part of the two-core run of 80fd288
-     - time
+   * - part of the two-core run
+     - 80fd288
+     - b5def3c
    * - ``signoff run signoff/primitives.toml``
      - 156 s
+     - 154 s
    * - ``signoff run signoff/ota.toml``
      - 227 s
+     - 223 s
    * - ``signoff run signoff/sc_biquad.toml``, whole
      - 2629 s
+     - 2646 s
    * - of which the spec check, seven corner runs and 40 samples
      - 2500 s
+     - 2518 s
    * - of which the faults check, ``switch_open`` and ``k3_halved``
      - 127 s
+     - 126 s
    * - ``signoff run signoff/bandgap.toml``
+     - 2 s
      - 2 s
    * - ``.ci/run``, whole
      - 2896 s
+     - 2876 s
 
-The 40 samples took 103 transients, 23 of them with a third. transient_s lay between 28.8 s and 116.7 s, the longest at the corner runs while the other three configurations shared the two cores. The pending row ``unmet:run:ci_time`` is removed. The architecture's CI table gave 27 minutes to the biquad and 3 to ``k3_halved``, and the biquad took 44 minutes with it. With the table's estimates for the parts still to come (behaviour bench and model faults 4 minutes, noise bench 3, bandgap 6, views 2), two-core CI would take about 63 minutes, over its 60. The next issue that adds a bench measures it again.
+In each run the 40 samples took 103 transients, 23 of them with a third. transient_s lay between 28.8 s and 116.7 s in the first and between 29.3 s and 118.0 s in the second, the longest at the corner runs while the other three configurations shared the two cores. The pending row ``unmet:run:ci_time`` is removed. The architecture's CI table gave 27 minutes to the biquad and 3 to ``k3_halved``, and the biquad took 44 minutes with it. With the table's estimates for the parts still to come (behaviour bench and model faults 4 minutes, noise bench 3, bandgap 6, views 2), two-core CI would take about 63 minutes, over its 60. The next issue that adds a bench measures it again.
 
 Review of the simulation netlist, views and bandgap parts
 ---------------------------------------------------------
