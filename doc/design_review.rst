@@ -479,7 +479,34 @@ The merged netlist was compared with signoff's own "c" extraction of the layout 
 
 The untrimmed peak gain was -1.0416 dB on the merged netlist and -1.0418 dB on signoff's, and the trimmed one -0.0802 dB and -0.0796 dB, both at 10 uA. The untrimmed figures agree within 0.02 points, so the merged netlist keeps the loss. At 11 uA the two runs chose codes one LSB of K1 and K2 apart, and the trimmed Q differs by 0.41 points, well inside the row's 10%. Signoff's extraction keeps every finger as a device, and its transient took about seven times as long with two runs side by side.
 
-The "rc" extraction has not been compared. ``signoff sim`` on a copy with ``parasitics = "rc"`` timed out after 30 minutes in its first transient, and the calibrate bench cannot read the capacitors of that netlist, whose net names carry suffixes such as ``bottom_k1__label7xt3``. A driver outside the repository ran the bench's own transient and fit on it at the untrimmed codes and at 24, 27, 2, and neither transient had ended after 2 h 37 min (pending ``unmet:run:rc_comparison``).
+The "rc" extraction was compared with "c" at tt on the layout of aecc70a. ``signoff sim`` on a copy with ``parasitics = "rc"`` timed out after 30 minutes in its first transient, and the calibrate bench cannot read the capacitors of that netlist, whose net names carry suffixes such as ``bottom_k1__label7xt3``. A driver outside the repository therefore ran the bench's own deck, transient and fit on each netlist at the untrimmed codes and at 24, 27, 2, the codes that the trim chose on both "c" netlists. On the merged and "c" netlists it gave signoff sim's figures to every printed digit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - at tt
+     - f0
+     - Q
+     - peak gain
+   * - "c", untrimmed
+     - -1.0286%
+     - -10.190%
+     - -1.0418 dB
+   * - "rc", untrimmed
+     - -1.2033%
+     - -11.540%
+     - -1.1698 dB
+   * - "c", codes 24, 27, 2
+     - -0.0439%
+     - +1.130%
+     - -0.0796 dB
+   * - "rc", codes 24, 27, 2
+     - -0.2225%
+     - -0.462%
+     - -0.2114 dB
+
+Wire resistance lowers f0 by about 0.18 points, Q by 1.4 to 1.6 points and the peak gain by 0.13 dB, at both code sets. At the codes chosen on "c" every trimmed row still holds on "rc", and the trim on "rc" was not run. Each "rc" transient took about 2.9 hours on one core, so "rc" stays out of CI and the merged "c" netlist under-states the loss by that much.
 
 On the extracted block the untrimmed Q lies 10.3% below the ideal at tt, against 3.7% on the schematic, and 22.2% below at ss_hot. The trim takes every corner and sample back within 3.1% of Q. The probe of the architecture's section "Extracted loss and trim headroom" places most of the loss in coupling capacitors of the array and the top cell's wiring. The project's own study at tt, ss_hot and ff_hot is not made yet.
 
