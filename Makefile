@@ -13,7 +13,7 @@ SIMULATED_CELLS := $(filter-out $(GUARD_RINGS),$(CELLS))
 LIBRARY := $(wildcard lib/*.tcl)
 SCHEMATICS := $(wildcard lib/*.spice blocks/*/*.spice)
 
-.PHONY: all calibrate cells merged transmission_gate trim_bit capacitor_array differential_pair cascode_mirror guard_ring transistor rings test clean
+.PHONY: all calibrate loss-study cells merged transmission_gate trim_bit capacitor_array differential_pair cascode_mirror guard_ring transistor rings test clean
 
 all: cells blocks merged sc_biquad
 
@@ -63,6 +63,10 @@ test: cells blocks merged sc_biquad
 # the biquad's calibration at the typical corner
 calibrate: sc_biquad
 	signoff sim signoff/sc_biquad.toml calibrate --corner tt --samples 0
+
+# The extracted loss study runs outside CI, on as many cores as JOBS gives.
+loss-study: sc_biquad
+	tclsh bench/loss_study.tcl
 
 clean:
 	rm -rf build
