@@ -227,6 +227,7 @@ proc calibrate::run {} {
     foreach bank {K1 K2 K3} {
         lappend lines "[string tolower $bank]_code = [dict get $codes $bank]"
     }
+    lappend lines "headroom_lsb = [trim_solver::headroom $biquad_deck::banks $codes]"
     lappend lines "simulations = $simulations" "solver_gap_lsb = $gap" [format "transient_s = %.1f" $seconds]
     puts [join $lines \n]
 }

@@ -341,3 +341,41 @@ proc trim_solver::gap {first second} {
     }
     return $largest
 }
+
+# least distance of any code from either end of its bank, in LSB
+proc trim_solver::headroom {banks codes} {
+    if {![dict size $banks]} {
+        error "trim_solver: no banks to take the headroom of"
+    }
+    dict for {bank value} $codes {
+        if {![dict exists $banks $bank]} {
+            error "trim_solver: code $bank is not one of the banks [dict keys $banks]"
+        }
+    }
+    set least {}
+    dict for {bank bits} $banks {
+        if {![string is integer -strict $bits] || $bits < 1} {
+            error "trim_solver: bank $bank has no whole number of bits: \"$bits\""
+        }
+        if {![dict exists $codes $bank]} {
+            error "trim_solver: code $bank is missing"
+        }
+        set value [dict get $codes $bank]
+        if {![regexp {^-?[0-9]+$} $value]} {
+            error "trim_solver: code $bank is not a whole number: \"$value\""
+        }
+        scan $value %lld code
+        set top [expr {(1 << $bits) - 1}]
+        if {$code < 0} {
+            error "trim_solver: code $bank = $code is below 0"
+        }
+        if {$code > $top} {
+            error "trim_solver: code $bank = $code is above $top"
+        }
+        set distance [expr {min($code, $top - $code)}]
+        if {$least eq {} || $distance < $least} {
+            set least $distance
+        }
+    }
+    return $least
+}

@@ -192,6 +192,80 @@ test gap-orders {largest difference whichever bank holds it, in both orders} -bo
     set result
 } -result {4 4 3 3 5 5}
 
+test headroom-ends {a code at either end of any bank leaves no headroom} -body {
+    lmap codes {
+        {K1 0 K2 32 K3 8} {K1 16 K2 0 K3 8} {K1 16 K2 32 K3 0}
+        {K1 31 K2 32 K3 8} {K1 16 K2 63 K3 8} {K1 16 K2 32 K3 15}
+    } {trim_solver::headroom $biquad_deck::banks $codes}
+} -result {0 0 0 0 0 0}
+
+test headroom-bottom {codes 1 and 2 LSB above the bottom of each bank} -body {
+    lmap codes {
+        {K1 1 K2 32 K3 8} {K1 2 K2 32 K3 8} {K1 16 K2 1 K3 8}
+        {K1 16 K2 2 K3 8} {K1 16 K2 32 K3 1} {K1 16 K2 32 K3 2}
+    } {trim_solver::headroom $biquad_deck::banks $codes}
+} -result {1 2 1 2 1 2}
+
+test headroom-top {codes 1 and 2 LSB below the top of each bank} -body {
+    lmap codes {
+        {K1 30 K2 32 K3 8} {K1 29 K2 32 K3 8} {K1 16 K2 62 K3 8}
+        {K1 16 K2 61 K3 8} {K1 16 K2 32 K3 14} {K1 16 K2 32 K3 13}
+    } {trim_solver::headroom $biquad_deck::banks $codes}
+} -result {1 2 1 2 1 2}
+
+test headroom-untrimmed {the untrimmed codes leave 4 LSB, held by K3} -body {
+    trim_solver::headroom $biquad_deck::banks $biquad_deck::untrimmed
+} -result 4
+
+test headroom-orders {the least distance whichever bank holds it and whichever comes first} -body {
+    set result {}
+    foreach widths [list $biquad_deck::banks {K3 4 K2 6 K1 5}] {
+        foreach codes {{K1 30 K2 32 K3 3} {K1 28 K2 32 K3 1}} {
+            lappend result [trim_solver::headroom $widths $codes]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+
+test headroom-leading-zero {a code with a leading zero reads as decimal} -body {
+    trim_solver::headroom $biquad_deck::banks {K1 030 K2 032 K3 08}
+} -result 1
+
+test headroom-missing {a bank without its code fails} -body {
+    trim_solver::headroom $biquad_deck::banks {K1 16 K2 32}
+} -returnCodes error -result {trim_solver: code K3 is missing}
+
+test headroom-garbled {a code with a trailing letter fails} -body {
+    trim_solver::headroom $biquad_deck::banks {K1 1x K2 32 K3 4}
+} -returnCodes error -result {trim_solver: code K1 is not a whole number: "1x"}
+
+test headroom-empty {an empty code fails} -body {
+    trim_solver::headroom $biquad_deck::banks {K1 16 K2 {} K3 4}
+} -returnCodes error -result {trim_solver: code K2 is not a whole number: ""}
+
+test headroom-fraction {a code with a fraction fails} -body {
+    trim_solver::headroom $biquad_deck::banks {K1 16 K2 32 K3 2.5}
+} -returnCodes error -result {trim_solver: code K3 is not a whole number: "2.5"}
+
+test headroom-negative {a code of -1 fails} -body {
+    trim_solver::headroom $biquad_deck::banks {K1 16 K2 32 K3 -1}
+} -returnCodes error -result {trim_solver: code K3 = -1 is below 0}
+
+test headroom-past-top {a code one past the top of each bank fails} -body {
+    lmap codes {{K1 32 K2 32 K3 4} {K1 16 K2 64 K3 4} {K1 16 K2 32 K3 16}} {
+        catch {trim_solver::headroom $biquad_deck::banks $codes} message
+        set message
+    }
+} -result {{trim_solver: code K1 = 32 is above 31} {trim_solver: code K2 = 64 is above 63} {trim_solver: code K3 = 16 is above 15}}
+
+test headroom-unknown-bank {a code for a bank that does not exist fails} -body {
+    trim_solver::headroom $biquad_deck::banks {K1 16 K2 32 K3 4 K4 0}
+} -returnCodes error -result {trim_solver: code K4 is not one of the banks K1 K2 K3}
+
+test headroom-garbled-bits {a bank width that is not a whole number fails} -body {
+    trim_solver::headroom {K1 5 K2 six K3 4} $biquad_deck::untrimmed
+} -returnCodes error -result {trim_solver: bank K2 has no whole number of bits: "six"}
+
 test short-residual {a residual of nine entries fails} -body {
     trim_solver::solve [lrepeat 9 0.0] $jacobian $untrimmed
 } -returnCodes error -result {trim_solver: the residual has 9 entries, expected 10}
