@@ -545,6 +545,15 @@ proc capacitor_array::nets {parameters} {
         lappend ports ${group}_TOP {*}$own
     }
     lappend ports DUMMY
+
+    # The top plates of K0 to K3 are switched to VCM in phase 1, and any
+    # capacitance they hold to the other integrator takes away the unsettled
+    # difference of the two virtual grounds every period. Their buses face
+    # only their own integrator's nets, and CA and CB, never switched, face
+    # each other.
+    set order {K1_TOP CA_TOP CB_TOP K2_TOP K3_TOP K0_TOP}
+    set top [concat [lmap net $order {expr {$net in $top ? $net : [continue]}}] \
+        [lmap net $top {expr {$net in $order ? [continue] : $net}}]]
     return [dict create top $top bottom $bottom ports $ports]
 }
 

@@ -113,9 +113,11 @@ set array [helpers::place $array_cell 0 0 "" xarray]
 set array_bottom $ay0
 
 # channel tracks
-# The virtual grounds lie between quiet tracks, and the supplies are wide.
+# Each integrator's virtual ground and top plate lie together, with VCM
+# between the two integrators, and VDD keeps the input's steps off the bias
+# lines. The supplies are wide.
 set channel_nets {
-    VSS vga VCM vgb ta tb VDD vgp cbp cbn IBIAS VIN VOUT VLP
+    VSS vga ta VCM vgb tb vgp cbp cbn IBIAS VDD VIN VOUT VLP
     bottom_k1 bottom_k2 bottom_k3 bottom_k0
     bottom_k1_0 bottom_k1_1 bottom_k1_2 bottom_k1_3 bottom_k1_4
     bottom_k2_0 bottom_k2_1 bottom_k2_2 bottom_k2_3 bottom_k2_4 bottom_k2_5
@@ -295,10 +297,12 @@ foreach {placed port net} [list \
 }
 
 # left lane
+# Each output falls between its amplifier's supplies, clear of the cascode
+# bias lines that both amplifiers share.
 set k 0
 foreach {placed port net} [list \
-        $ota_a OUT VLP $ota_a CBP cbp $ota_a CBN cbn $ota_a VDD VDD $ota_a VSS VSS \
-        $ota_b OUT VOUT $ota_b CBP cbp $ota_b CBN cbn $ota_b VDD VDD $ota_b VSS VSS] {
+        $ota_a VDD VDD $ota_a OUT VLP $ota_a VSS VSS $ota_a CBP cbp $ota_a CBN cbn \
+        $ota_b VDD VDD $ota_b OUT VOUT $ota_b VSS VSS $ota_b CBP cbp $ota_b CBN cbn] {
     set x_column [expr {$lane_left - 0.5 - $k * 1.0}]
     set port [helpers::placed_port $placed $port]
     if {$net in {VDD VSS}} {

@@ -97,6 +97,16 @@ proc devices {file} {
     return $lines
 }
 
+test top-bus-order {the switched top plates face their own integrator, and other groups follow in order} -body {
+    list [dict get [capacitor_array::nets [capacitor_array::check $full]] top] \
+        [dict get [capacitor_array::nets [capacitor_array::check $small]] top] \
+        [dict get [capacitor_array::nets [capacitor_array::check {groups {CB 4 X 2 CA 4}}]] top]
+} -result {{K1_TOP CA_TOP CB_TOP K2_TOP K3_TOP K0_TOP} {CA_TOP CB_TOP} {CA_TOP CB_TOP X_TOP}}
+
+test top-bus-ports {the bus order leaves the subcircuit's ports in the order of the groups} -body {
+    lrange [dict get [capacitor_array::nets [capacitor_array::check $full]] ports] 0 3
+} -result {CA_TOP CA_BOT CB_TOP CB_BOT}
+
 test full-netlist-current {the committed netlist of the biquad array is the script's output} -body {
     set cell [capacitor_array::name [capacitor_array::check $full]]
     expr {[written $cell] eq [devices [file join $root lib capacitor_array_full.spice]]}
