@@ -457,6 +457,36 @@ proc loss_study::regress {d y v x} {
     return [lrange $solution 0 1]
 }
 
+# Leak of integrator A from its samples, the fraction of V1 that it loses a
+# period, from V1[n] - V1[n-1] = K1 y[n] - leak V1[n-1] plus a constant.
+proc loss_study::leak {y v} {
+    set rows {}
+    set rhs {}
+    for {set n 0} {$n < [llength $y] - 1} {incr n} {
+        lappend rows [list [lindex $y $n] [lindex $v $n] 1.0]
+        lappend rhs [expr {[lindex $v [expr {$n + 1}]] - [lindex $v $n]}]
+    }
+    if {[llength $rows] < 8} {
+        error "loss_study: [llength $rows] periods are too few to fit the leak"
+    }
+    lassign [math::linearalgebra::leastSquaresSVD $rows $rhs] k1 slope
+    return [list $k1 [expr {-$slope}]]
+}
+
+# capacitance of TA to every net but VGA, in F
+proc loss_study::top_a {path} {
+    set sum 0.0
+    foreach line [split [loss_study::read_file $path] \n] {
+        if {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} {
+            set pair [list [string tolower $first] [string tolower $second]]
+            if {"ta" in $pair && "vga" ni $pair} {
+                set sum [expr {$sum + [loss_study::farads $value]}]
+            }
+        }
+    }
+    return $sum
+}
+
 # One transient at the untrimmed codes on a finished run's deck, read at
 # the samples and just before the top-plate switches open in phase 2.
 proc loss_study::residual {name corner} {
@@ -512,6 +542,16 @@ proc loss_study::residual {name corner} {
     set ratios $filter::ideal
     set with [loss_study::q_of $ratios [loss_study::denominator $ratios $a $b $cA $cB]]
     set without [loss_study::q_of $ratios [loss_study::denominator $ratios $a $b 0.0 0.0]]
+
+    # VGA left unsettled when TA is released, against V1[n], which the
+    # K1 branch and the other capacitors of TA keep and lose in phase 1
+    set first $fit::first
+    lassign [loss_study::regress [lrange $ea $first $last] [lrange $v [expr {$first + 1}] end] \
+        [lrange $y $first $last] [lrange $x $first $last]] kappa
+    set k1 [dict get [trim_solver::ratios $banks $biquad_deck::untrimmed] K1]
+    set predicted [expr {-$kappa * ($k1 + [loss_study::top_a $netlist] / $ca)}]
+    set fitted [lindex [loss_study::leak [lrange $y $first end] [lrange $v $first end]] 1]
+
     set spread [expr {1000.0 * ([tcl::mathfunc::max {*}$d] - [tcl::mathfunc::min {*}$d])}]
     set lines [list \
         [format "coupling_ff = %.2f %.2f %.2f (ta-tb, ta-vgb, tb-vga)" \
@@ -519,7 +559,10 @@ proc loss_study::residual {name corner} {
         [format "residual_span_mv = %.3f" $spread] \
         [format "fit_a = %.5g" $a] [format "fit_b = %.5g" $b] \
         [format "coupling_ratio = %.5g %.5g (cA, cB)" $cA $cB] \
-        [format "q_change_pct = %.2f" [expr {100.0 * ($with / $without - 1.0)}]]]
+        [format "q_change_pct = %.2f" [expr {100.0 * ($with / $without - 1.0)}]] \
+        [format "vga_per_v1 = %.5f" $kappa] \
+        [format "leak_predicted_pct = %.3f" [expr {100.0 * $predicted}]] \
+        [format "leak_fitted_pct = %.3f" [expr {100.0 * $fitted}]]]
     puts [join $lines \n]
     return [expr {100.0 * ($with / $without - 1.0)}]
 }

@@ -127,4 +127,24 @@ test regress-too-few {fewer than eight periods fail} -body {
     loss_study::regress {1 2 3} {1 2 3} {1 2 3} {1 2 3}
 } -returnCodes error -result {loss_study: 3 periods are too few to fit the residuals}
 
+test leak-exact {a noiseless integrator gives back its gain and leak} -body {
+    set y {}
+    set v 0.01
+    for {set n 0} {$n < 12} {incr n} {
+        set yn [expr {0.02 * sin(0.6 * $n)}]
+        lappend y $yn
+        lappend v [expr {[lindex $v end] * (1.0 - 0.009) + 0.52 * $yn + 0.0001}]
+    }
+    lassign [loss_study::leak $y [lrange $v 0 end-1]] k1 leak
+    list [near $k1 0.52 1e-9] [near $leak 0.009 1e-9]
+} -result {1 1}
+
+test leak-too-few {fewer than eight periods fail} -body {
+    loss_study::leak {1 2 3} {1 2 3}
+} -returnCodes error -result {loss_study: 2 periods are too few to fit the leak}
+
+test top-a {every capacitor of TA but the one to VGA is summed} -body {
+    format %.1f [expr {[loss_study::top_a [file join $cases whole.spice]] * 1e15}]
+} -result 9.0
+
 cleanupTests
