@@ -319,7 +319,7 @@ These cases came from reading the plan, small Magic extractions and short ngspic
 Review of the extracted loss, trim headroom and the restored k3_halved
 -----------------------------------------------------------------------
 
-These cases came from reading the plan as changed after the first extraction of the whole biquad, against the specification and the figures of commit 3fa3124. The study, the mend and the headroom row that answer V2, V4 and V5 are built by the issue on the extracted loss and trim headroom, which follows this one.
+These cases came from reading the plan as changed after the first extraction of the whole biquad, against the specification and the figures of commit 3fa3124. The study, the mend and the headroom row that answer V2, V4 and V5 are described in the biquad's reference page, section "Extracted loss study".
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +339,7 @@ These cases came from reading the plan as changed after the first extraction of 
      - Re-centring the K3 bank by shrinking its fixed part would shrink what ``k3_halved`` halves, and the halved copy sits only about 10 points outside the ``q_untrimmed_tt`` window.
      - serious
      - Every change to the loss or to the K3 bank measures the halved copy again, which must stay at least 10 points outside. If the fixed part must shrink, the patch halves every K3 unit at the untrimmed code.
-     - Open. The halved copy gave +40.10% at tt against +30% in the two-core CI run of 80fd288, 10.1 points outside. The loss is not mended yet, so it has not been measured after a mend.
+     - The halved copy gave +40.10% at tt in the two-core CI run of 80fd288, before the mend. After it, `signoff sim signoff/sc_biquad.toml calibrate --corner tt` on a copy of the layout of commit 98959e7 with the ``k3_halved`` patch applied gave +45.38%, 15.4 points outside. The K3 bank was not changed, so the patch was not.
    * - V3
      - Settling the parasitics setting to save CI time could drop the coupling capacitors that carry most of the loss, and the agreement with signoff's own extraction was shown on the OTA only.
      - serious
@@ -349,12 +349,12 @@ These cases came from reading the plan as changed after the first extraction of 
      - K1 sits on its top code at both hot corners, but the study ran at tt and ss_hot only, and a mend sized at ss_hot need not move ff_hot.
      - serious
      - The study runs at tt, ss_hot and ff_hot and names the cause at each. The 40-sample runs at ss_hot and ff_hot are made once the banks are final and before every release, and the datasheet gives their least headroom.
-     - Open. The study and the hot-corner sample runs are not made, and the calibrate bench does not print headroom yet. In the CI run of 80fd288 K1 lands on 31 at ss_hot and ff_hot and K3 on 1 at ss_hot.
+     - The study ran at tt, ss_hot and ff_hot (``make loss-study``), and the calibrate bench prints headroom_lsb, judged by the rows ``trim_headroom``, ``trim_headroom_ibias_high`` and ``trim_headroom_mismatch``. The 40-sample runs at commit 4f014b5, after the mend, gave a least headroom of 3 LSB in every sample at ff_hot and 0 LSB in two samples and 1 LSB in 35 at ss_hot, where K3 reaches the bottom of its bank. K1 left its top code at both hot corners (21 to 23 at ss_hot, 23 to 26 at ff_hot). The misses at ss_hot stay open in the pending list.
    * - V5
      - More amplifier bandwidth at the same second pole breaks the OTA's 60-degree row, and the current is bounded by the supply row.
      - serious
      - The amplifiers' speed is the last lever, with the measured margins stated, and wiring, shielding and the phase split come first.
-     - Open until the mend. Before it, the biquad's supply row gives 306.6 uA at ff_cold in the CI run of 80fd288 and the extracted OTA's phase margin 61.0 degrees at ss_hot_ibias_high in the same run.
+     - The mend changed only the order of the array's top buses, the channel tracks and the amplifier lane, so the amplifiers and their current did not change. The supply row gives 306.6 uA at ff_cold after the mend as before it, and the OTA's phase margin row is judged on the unchanged OTA. What is left at ss_hot, a leak of integrator A of 0.94% a period, is the amplifiers' settling, and the amplifiers' speed is the lever left (pending row ``sc_biquad:spec:trim_headroom``).
 
 Calibration on the schematic
 ----------------------------

@@ -46,6 +46,7 @@ The solver finds the least-squares optimum of the linear model inside the code r
 | f0_raw_pct, q_raw_pct, gain_raw_db | f0 and Q errors in percent and the peak gain error in dB at the untrimmed codes |
 | f0_pct, q_pct, gain_db | the same at the chosen codes |
 | k1_code, k2_code, k3_code | the chosen codes |
+| headroom_lsb | least distance in LSB of any chosen code from either end of its bank, judged by the rows trim_headroom, trim_headroom_ibias_high and trim_headroom_mismatch (at least 2) |
 | k1_raw, k1_measured | the measured K1 at the untrimmed and the chosen codes |
 | solver_gap_lsb | largest difference between the Gauss-Newton and the scipy codes |
 | simulations | transients run, two or three |

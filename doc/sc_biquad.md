@@ -35,25 +35,25 @@ Every pin is labelled on metal 3 at the block's left edge. The trim bits hold no
 
 The capacitor array sits at the right of the block. Its top nets leave it on metal 5 at its left side and its bottom nets on metal 1 at its right side. The two OTAs stand mirrored in a column at the left of the array, with their inputs facing it, and the bias network stands below them. The switches and the trim bits stand in one row below the array, with VDD on top and VSS at the bottom.
 
-A channel of metal 3 tracks runs below the array and the amplifier column, one track a net, with the virtual grounds VGA and VGB each between VSS or VCM and a top-plate net. Every terminal reaches its track by a metal 4 column of its own, so no two nets meet on one layer. The clock, code and complement lines run on a second channel below the switch row, on the side away from the array, and the switches' clock pins fall to it on metal 2. Each trim bit's EN and ENB pins step right on metal 2 and drop to their tracks on a metal 4 column. No clock line runs beside a virtual ground.
+A channel of metal 3 tracks runs below the array and the amplifier column, one track a net. Each integrator's virtual ground lies beside its own top-plate net, VGA and TA between VSS and VCM and VGB and TB between VCM and the bias lines, and VDD lies between IBIAS and the input VIN. In the amplifier column's left lane each output falls between its amplifier's supply columns, clear of the cascode bias lines. Every terminal reaches its track by a metal 4 column of its own, so no two nets meet on one layer. The clock, code and complement lines run on a second channel below the switch row, on the side away from the array, and the switches' clock pins fall to it on metal 2. Each trim bit's EN and ENB pins step right on metal 2 and drop to their tracks on a metal 4 column. No clock line runs beside a virtual ground.
 
 Every net that a bench sets at the start of a transient or probes is labelled in the top cell, so the merged extraction keeps the schematic's names.
 
 ## Results
 
-The figures below are from `signoff run signoff/sc_biquad.toml` within `.ci/run` on a clean clone of commit 80fd288, on the merged extraction of the layout, with the trimmed figures after the calibrate bench's own trim at each corner. `signoff sim signoff/sc_biquad.toml calibrate --corner tt --samples 0` at commit aecc70a, whose layout is the same, gave the same tt figures to every printed digit but the transient's time.
+The figures below are from `signoff run signoff/sc_biquad.toml --only spec` on the layout of commit 98959e7, on the merged extraction, with the trimmed figures after the calibrate bench's own trim at each corner. The headroom is the least distance of a chosen code from either end of its bank.
 
-| corner | f0 untrimmed | Q untrimmed | gain untrimmed | codes K1, K2, K3 | f0 trimmed | Q trimmed | gain trimmed | solver gap |
-|---|---|---|---|---|---|---|---|---|
-| tt | -1.03% | -10.19% | -1.04 dB | 24, 27, 2 | -0.05% | +1.11% | -0.08 dB | 0 |
-| ss_cold | -0.18% | -12.23% | -1.20 dB | 20, 28, 2 | +0.09% | -1.07% | -0.17 dB | 1 |
-| ss_hot | -2.10% | -22.23% | -2.17 dB | 31, 23, 1 | +0.02% | -1.19% | -0.23 dB | 0 |
-| ff_cold | -1.40% | -4.41% | -0.57 dB | 18, 37, 3 | +0.10% | +0.47% | -0.26 dB | 0 |
-| ff_hot | -2.14% | -9.58% | -1.00 dB | 31, 25, 3 | -0.07% | -1.91% | -0.46 dB | 0 |
-| ss_cold at 11 uA | +0.45% | -8.24% | -0.83 dB | 16, 30, 2 | +0.03% | +2.04% | +0.14 dB | 1 |
-| ss_hot at 11 uA | -0.82% | -15.60% | -1.51 dB | 26, 23, 2 | -0.12% | -3.02% | -0.34 dB | 1 |
+| corner | f0 untrimmed | Q untrimmed | gain untrimmed | codes K1, K2, K3 | headroom | f0 trimmed | Q trimmed | gain trimmed | solver gap |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.87% | -7.86% | -0.80 dB | 22, 29, 3 | 3 LSB | +0.05% | -1.88% | -0.32 dB | 1 |
+| ss_cold | -0.02% | -9.92% | -0.95 dB | 19, 28, 2 | 2 LSB | -0.03% | +1.62% | +0.11 dB | 0 |
+| ss_hot | -1.78% | -17.71% | -1.70 dB | 21, 33, 1 | 1 LSB | -0.12% | -0.71% | -0.19 dB | 1 |
+| ff_cold | -1.34% | -3.99% | -0.49 dB | 25, 28, 3 | 3 LSB | -0.00% | +2.70% | -0.01 dB | 1 |
+| ff_hot | -1.96% | -7.10% | -0.76 dB | 25, 31, 3 | 3 LSB | +0.05% | +0.65% | -0.22 dB | 1 |
+| ss_cold at 11 uA | +0.54% | -6.95% | -0.68 dB | 18, 27, 3 | 3 LSB | -0.07% | -2.15% | -0.19 dB | 0 |
+| ss_hot at 11 uA | -0.59% | -12.50% | -1.19 dB | 20, 29, 2 | 2 LSB | -0.16% | -1.20% | -0.16 dB | 1 |
 
-Over the 40 mismatch samples at tt, each trimmed on its own, the trimmed f0 has a mean of +0.02%, a sigma of 0.07% and a worst of +0.19%, the trimmed Q a mean of +0.61%, a sigma of 1.15% and a worst of +2.41%, and the trimmed peak gain a worst of -0.35 dB. The codes lay between 22 and 26 for K1, 25 and 29 for K2 and 2 and 3 for K3, and the solver gap was 1 LSB in 23 samples and 0 in 17.
+Over the 40 mismatch samples at tt, each trimmed on its own, the trimmed f0 has a mean of -0.03%, a standard deviation of 0.08% and a worst of -0.20%, the trimmed Q a mean of -1.13%, a standard deviation of 1.68% and a worst of +3.39%, and the trimmed peak gain a worst of -0.40 dB. The codes lay between 21 and 23 for K1, 28 and 31 for K2 and 2 and 3 for K3, so the least headroom was 2 LSB (6 samples), and the solver gap was 1 LSB in 28 samples and 0 in 12.
 
 | figure | value |
 |---|---|
@@ -62,4 +62,99 @@ Over the 40 mismatch samples at tt, each trimmed on its own, the trimmed f0 has 
 
 The supply current is that of the two OTAs, the bias network and IBIAS. At tt, `signoff sim signoff/sc_biquad.toml supply --corner tt --schematic` gave 278.65 uA at commit 3fa3124, against 278.72 uA summed from the OTA configuration's supply bench (two OTAs of 119.36 uA, the bias network's 30.01 uA and 10 uA of IBIAS). The switches' gate charge and the trim codes come from the sources of the testbench and are not counted.
 
-The untrimmed figures miss the stretch rows at most corners (see the pending list), and the trim takes every corner and sample inside the binding rows. K1 lands on 31, the top of its bank, at both hot corners, and K3 on 1 at ss_hot, so the trim has little headroom left there (see "Extracted loss and trim headroom" in the architecture).
+The trim takes every corner and sample inside the binding rows. The untrimmed figures miss the stretch rows at most corners, and at ss_hot K3 lands on 1, one LSB short of the project's trim_headroom row (see the pending list and the next section).
+
+## Extracted loss study
+
+### Method
+
+`make loss-study` runs bench/loss_study.tcl on as many cores as JOBS gives. The script writes each study netlist into build/loss_study and runs `signoff sim` with the calibrate bench on it at tt, ss_hot and ff_hot, untrimmed and trimmed. It then repeats one untrimmed transient of the whole extraction at each corner, read just before the top-plate switches open in phase 2, for the calculations of the next subsection. A study netlist is either the schematic's top cell over the merged extraction of some of its parts, or the whole block's merged extraction with the parasitic capacitors of one kind kept or removed. Copies with ideal amplifiers, whose output follows VCM plus 10^4 times the input difference at once, exist only in build/loss_study and are never part of the block.
+
+| kind | a parasitic capacitor between |
+|---|---|
+| static | any net and VSS, VDD, VCM, IBIAS or a trim code pin |
+| own | a top net and a bottom net of its own branch (VGA and VLP, VGB and VOUT, TA and the K1 bottoms, TB and the K0, K2 and K3 bottoms) |
+| across, switched | TA and TB, TA and VGB, or TB and VGA |
+| across, direct | VGA and VGB |
+| within | VGA and TA, or VGB and TB |
+| top to driven | a top net and another branch's bottom or a clock |
+| driven | two of the outputs, the input, the bottoms and the clocks |
+| inner | an inner net of an amplifier, the bias network or a switch and any net but a static one |
+
+### Results
+
+The Q errors below are untrimmed, as `make loss-study` printed them for the layout of commit 98959e7 ("after") and for that of commit f2cc9be ("before", the same script on the earlier layout). The last column is the untrimmed f0 error at ss_hot after the mend. `make loss-study` also prints each kind kept alone, and the untrimmed gain and the trimmed codes of every netlist.
+
+| netlist | tt before | tt after | ss_hot before | ss_hot after | ff_hot before | ff_hot after | f0 at ss_hot after |
+|---|---|---|---|---|---|---|---|
+| schematic, ideal amplifiers | | -0.4% | -1.3% | -1.3% | | +0.0% | +0.98% |
+| array and switches extracted, ideal amplifiers | | -0.1% | -1.0% | -1.1% | | +0.1% | +1.20% |
+| schematic | -3.7% | -3.7% | -7.4% | -7.4% | -3.5% | -3.5% | +0.15% |
+| amplifiers and bias network extracted | -3.6% | -3.6% | -6.8% | -6.8% | -3.2% | -3.2% | +0.18% |
+| switches and trim bits extracted | -4.3% | -4.3% | -8.5% | -8.5% | -3.2% | -3.2% | +0.05% |
+| capacitor array extracted | -7.2% | -6.0% | -16.7% | -13.7% | -6.7% | -5.5% | -0.75% |
+| every part extracted, the top cell's wiring not | -7.4% | -6.1% | -17.3% | -14.1% | -6.8% | -5.3% | -0.96% |
+| whole block, devices only | -4.0% | -4.0% | -7.7% | -7.7% | -3.6% | -3.6% | +0.14% |
+| whole block without static | -6.8% | -5.4% | -17.3% | -13.6% | -6.0% | -4.3% | -0.82% |
+| whole block without own | -9.0% | -7.1% | -21.0% | -16.5% | -8.2% | -5.8% | -1.70% |
+| whole block without across | -6.5% | -6.8% | -15.3% | -15.6% | -5.4% | -5.5% | -1.51% |
+| whole block without within | -10.2% | -7.7% | -22.2% | -17.6% | -9.4% | -6.7% | -1.79% |
+| whole block without top to driven | -11.0% | -8.8% | -22.7% | -18.2% | -10.6% | -8.0% | -1.75% |
+| whole block without driven | -6.3% | -5.2% | -14.5% | -11.1% | -5.7% | -4.5% | -0.83% |
+| whole block without inner | -10.5% | -8.2% | -23.0% | -18.6% | -10.1% | -7.7% | -1.68% |
+| whole block extracted | -10.2% | -7.9% | -22.2% | -17.7% | -9.6% | -7.1% | -1.78% |
+
+At ss_hot the kinds were split further, each removed from the whole block alone.
+
+| removed from the whole block | capacitance before | Q at ss_hot before | Q at ss_hot after |
+|---|---|---|---|
+| nothing | | -22.2% | -17.7% |
+| across, switched | 68 fF | -15.7% | -16.0% |
+| across, switched, taken to VSS at both ends instead | | -18.3% | -16.7% |
+| across, direct | 24 fF | -21.7% | -17.3% |
+| static to top nets | 409 fF | -20.3% | -15.6% |
+| static to bottoms and clocks | 680 fF | -18.8% | -14.9% |
+| driven among the bottoms | 880 fF | -15.2% | -11.4% |
+| driven among the bottoms, taken to VSS at both ends instead | | -21.4% | -16.8% |
+| driven between VOUT and VLP | 62 fF | -21.5% | -17.2% |
+
+### Mechanism
+
+With ideal amplifiers the extracted array and switches move Q by 0.2 points or less at ss_hot, so the loss acts through the amplifiers and not through the capacitor ratios. The amplifiers have not settled when the top-plate switches open at the end of phase 2. A transient of the whole extraction at ss_hot, read at ten times of two periods by a probe outside the study script on the layout with the new bus order, showed VGA still decaying with a time constant of about 20 ns at 97 ns into the period, 0.1 mV to 0.5 mV off VCM and following V1. Stray insensitivity assumes that the virtual grounds are at VCM when TA and TB are released. Every capacitor on TA or TB, the branch capacitors included, keeps a charge set by the residual at that moment and loses it when TA and TB return to VCM in phase 1.
+
+Two terms follow, and the study script calculates each from the residuals that it reads and compares it with the simulation.
+
+- The residual of VGA is proportional to V1, so the K1 branch and the other capacitors of TA take a fraction of V1 out of integrator A every period. Integrator A leaks, which damps the loop like a larger K3. The leak fitted to the samples of the whole block is 0.26% a period at tt, 0.94% at ss_hot and 0.26% at ff_hot, against 0.29% at ss_hot on the schematic and 0.01% with ideal amplifiers. The calculation from VGA's residual (-1.41% of V1 at ss_hot) times K1 plus TA's other capacitance over C_A gives 0.28%, 0.87% and 0.28%. Before the mend the same pair was 1.16% fitted and 1.00% calculated at ss_hot.
+- A capacitor between a top plate of one integrator and the other integrator keeps the difference of the two residuals. Before the mend these were 36 fF from TA to TB, 27 fF from TA to VGB and 6 fF from TB to VGA, most of it between neighbouring top buses of the array. The calculation fits the residual difference against y and V1 and adds the charges to the loop equations. On the saved run of commit f2cc9be it gave -7.8% of Q at ss_hot, against -7.8% between the whole block and the whole block without these capacitors. After the mend it gives -0.8%, -2.1% and -0.9% at tt, ss_hot and ff_hot, against -0.8%, -2.0% and -1.3% simulated.
+
+Both terms grow with the amplifiers' load and with their time constant, which is why the slow hot corner loses most and why the capacitance among the bottom nets, which loads both amplifiers through the switches, costs as much as it does whether it couples two bottoms or goes to VSS. At 11 uA the same corner loses 5 points less.
+
+### Mend
+
+Three changes were made, each at a path that the study named, and every binding row stays met.
+
+| change | effect at ss_hot on the whole extraction |
+|---|---|
+| the array's top buses in the order K1, CA, CB, K2, K3, K0, so that TA and TB face only their own integrator's nets and only CA and CB, which are never switched, face each other | TA to TB from 36 fF to 11 fF, TA to VGB from 27 fF to 6 fF, Q from -22.2% to -18.0% |
+| the channel in the order VSS, VGA, TA, VCM, VGB, TB, bias lines, IBIAS, VDD, VIN, with each amplifier's output between its own supply columns in the lane | IBIAS to VIN from 24 fF to 0, VLP and VOUT to CBP from 14 fF and 9 fF to 3 fF each, K1 from 31 to 21 |
+| together | Q untrimmed -17.7% against -22.2%, at tt -7.9% against -10.2% and at ff_hot -7.1% against -9.6% |
+
+The measured K1 that the calibration drives to its ideal value fell by 10% at the hot corners, because the input's steps and the outputs reached the shared bias lines. With the bias lines held by 1 nF in a study copy, or with the tracks reordered, it returned and K1 left the top of its bank. Grounded metal 5 shields between every two top buses were tried in place of the order and gave -19.6%, because the shields' capacitance to ground keeps the residual as well.
+
+What is left at ss_hot is the leak of integrator A, 0.94% a period, and the halved K3 still lies far outside its window (+45.4% at tt against +30%). The K3 bank cannot reach lower within the rules of the architecture's Capacitors and trim section, so trim_headroom stays one LSB short at ss_hot. The lever left is the amplifiers' speed, bounded by the OTA's phase margin row and the supply budget.
+
+### Hot corners over mismatch
+
+`signoff sim signoff/sc_biquad.toml calibrate --corner ss_hot --samples 40` and the same at ff_hot were run outside CI at commit 4f014b5, after the mend, each sample trimmed on its own.
+
+| figure over 40 samples | ss_hot | ff_hot |
+|---|---|---|
+| untrimmed Q, least and greatest | -20.41% to -14.54% | -8.70% to -5.46% |
+| trimmed f0, worst | -0.25% | +0.16% |
+| trimmed Q, worst | -5.51% | -1.49% |
+| trimmed peak gain, worst | -0.63 dB | -0.40 dB |
+| codes K1, K2, K3 | 21 to 23, 30 to 34, 0 to 2 | 23 to 26, 30 to 33, 3 |
+| least headroom | 0 LSB (2 samples), 1 LSB in 35 | 3 LSB in every sample |
+
+Every sample meets the binding rows at both corners. At ss_hot K3 lands on 1 in 35 samples and on 0 in two, so 37 samples miss trim_headroom there, and they are listed in the pending list with their figures.
+
