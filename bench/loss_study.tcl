@@ -24,9 +24,8 @@ namespace eval loss_study {
         array {capacitor_array_cau50_cbu117_k1u24t5_k2u52t6s2_k3u2t4_k0u2f3}
     }
 
-    # top-plate nets of each integrator, and each branch's top and bottom
+    # top-plate nets of integrator A, and each top net's own bottoms
     variable side_a {vga ta}
-    variable side_b {vgb tb}
     variable own {
         vga {vlp}
         vgb {vout}
@@ -80,7 +79,6 @@ proc loss_study::node_kind {net} {
 # kind of one parasitic capacitor, by the nets at its ends
 proc loss_study::kind {first second} {
     variable side_a
-    variable side_b
     variable own
     set first [string tolower $first]
     set second [string tolower $second]

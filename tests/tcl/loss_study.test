@@ -93,10 +93,10 @@ test denominator-ideal {no coupling gives the ideal denominator} -body {
     list [near [dict get $found b1] -1.713697 2e-4] [near [dict get $found b2] 0.978761 2e-6]
 } -result {1 1}
 
-# By hand with K1 = K2 = 0.5, K3 = 0, a = 0.1, b = 0, cA = 0, cB = 1:
+# With K1 = K2 = 0.5, K3 = 0, a = 0.1, b = 0, cA = 0 and cB = 1 the loop is
 # y[n+1] = y[n] + 0.1 y[n] - 0.5 V1[n] and V1[n] = V1[n-1] + 0.5 y[n], so
 # a11 = 1.1 - 0.25 = 0.85, a12 = -0.5, a21 = 0.5, a22 = 1.
-test denominator-hand {one coupling term against the matrix by hand} -body {
+test denominator-worked {one coupling term against the matrix worked out from the loop} -body {
     set found [loss_study::denominator {K0 0.02 K1 0.5 K2 0.5 K3 0.0} 0.1 0.0 0.0 1.0]
     list [near [dict get $found b1] -1.85 1e-12] [near [dict get $found b2] 1.1 1e-12]
 } -result {1 1}
