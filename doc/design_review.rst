@@ -247,34 +247,44 @@ signoff starts every ngspice with its own start-up file, which sets the HSPICE c
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - part of the two-core run
      - 80fd288
      - b5def3c
+     - 4f014b5
    * - ``signoff run signoff/primitives.toml``
      - 156 s
      - 154 s
+     - 151 s
    * - ``signoff run signoff/ota.toml``
      - 227 s
      - 223 s
+     - 212 s
    * - ``signoff run signoff/sc_biquad.toml``, whole
      - 2629 s
      - 2646 s
+     - 2484 s
    * - of which the spec check, seven corner runs and 40 samples
      - 2500 s
      - 2518 s
+     - 2401 s
    * - of which the faults check, ``switch_open`` and ``k3_halved``
      - 127 s
      - 126 s
+     - 82 s
    * - ``signoff run signoff/bandgap.toml``
+     - 2 s
      - 2 s
      - 2 s
    * - ``.ci/run``, whole
      - 2896 s
      - 2876 s
+     - 2746 s
 
 In each run the 40 samples took 103 transients, 23 of them with a third. transient_s lay between 28.8 s and 116.7 s in the first and between 29.3 s and 118.0 s in the second, the longest at the corner runs while the other three configurations shared the two cores. The pending row ``unmet:run:ci_time`` is removed. The architecture's CI table gave 27 minutes to the biquad and 3 to ``k3_halved``, and the biquad took 44 minutes with it. With the table's estimates for the parts still to come (behaviour bench and model faults 4 minutes, noise bench 3, bandgap 6, views 2), two-core CI would take about 63 minutes, over its 60. The next issue that adds a bench measures it again.
+
+The run of 4f014b5, after the mend of the extracted loss, passed 373 tests with two listed misses and shared the machine with the two 40-sample runs at ss_hot and ff_hot on cores 2 to 7 for its first 22 minutes. The headroom rows share the calibrate runs of the other rows and add no simulation. With the same estimates for the parts still to come, two-core CI would take about 61 minutes, still over its 60.
 
 Review of the simulation netlist, views and bandgap parts
 ---------------------------------------------------------
@@ -339,7 +349,7 @@ These cases came from reading the plan as changed after the first extraction of 
      - Re-centring the K3 bank by shrinking its fixed part would shrink what ``k3_halved`` halves, and the halved copy sits only about 10 points outside the ``q_untrimmed_tt`` window.
      - serious
      - Every change to the loss or to the K3 bank measures the halved copy again, which must stay at least 10 points outside. If the fixed part must shrink, the patch halves every K3 unit at the untrimmed code.
-     - The halved copy gave +40.10% at tt in the two-core CI run of 80fd288, before the mend. After it, `signoff sim signoff/sc_biquad.toml calibrate --corner tt` on a copy of the layout of commit 98959e7 with the ``k3_halved`` patch applied gave +45.38%, 15.4 points outside. The K3 bank was not changed, so the patch was not.
+     - The halved copy gave +40.10% at tt in the two-core CI run of 80fd288, before the mend. After it, the faults check of the two-core CI run of 4f014b5 gave +45.38%, 15.4 points outside, as did `signoff sim signoff/sc_biquad.toml calibrate --corner tt` on a copy of the layout of commit 98959e7 with the patch applied. The K3 bank was not changed, so the patch was not.
    * - V3
      - Settling the parasitics setting to save CI time could drop the coupling capacitors that carry most of the loss, and the agreement with signoff's own extraction was shown on the OTA only.
      - serious

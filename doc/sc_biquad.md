@@ -41,7 +41,7 @@ Every net that a bench sets at the start of a transient or probes is labelled in
 
 ## Results
 
-The figures below are from `signoff run signoff/sc_biquad.toml --only spec` on the layout of commit 98959e7, on the merged extraction, with the trimmed figures after the calibrate bench's own trim at each corner. The headroom is the least distance of a chosen code from either end of its bank.
+The figures below are from `signoff run signoff/sc_biquad.toml` within `.ci/run` on two cores on a clean clone of commit 4f014b5, on the merged extraction, and `signoff run signoff/sc_biquad.toml --only spec` on the same layout gave the same spec/values.csv, with the trimmed figures after the calibrate bench's own trim at each corner. The headroom is the least distance of a chosen code from either end of its bank.
 
 | corner | f0 untrimmed | Q untrimmed | gain untrimmed | codes K1, K2, K3 | headroom | f0 trimmed | Q trimmed | gain trimmed | solver gap |
 |---|---|---|---|---|---|---|---|---|---|
