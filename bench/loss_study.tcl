@@ -502,7 +502,11 @@ proc loss_study::residual {name corner} {
 
     set samples [fit::burst]
     set count [llength $samples]
+    # ngspice writes its model notes where it starts, so it starts in the run
+    set here [pwd]
+    cd [file dirname $deck]
     set channel [calibrate::start $deck]
+    cd $here
     set stop [format %.4e [expr {[biquad_deck::sample_time [expr {$count - 1}]] + 60.0e-9}]]
     set commands [list "tran $calibrate::step $stop 0 $calibrate::max_step"]
     for {set n 0} {$n < $count} {incr n} {
