@@ -165,13 +165,7 @@ proc loss_study::detail {first second} {
 }
 
 proc loss_study::read_file {path} {
-    if {![file readable $path]} {
-        error "loss_study: no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [biquad_netlist::read_text $path file]
 }
 
 proc loss_study::write_file {path text} {

@@ -53,7 +53,7 @@ test flat-no-extraction {a missing extraction fails} -body {
     catch {loss_study::flat {static}} message
     set loss_study::extraction $saved
     set message
-} -match glob -result {loss_study: no file */none.spice}
+} -match glob -result {biquad_netlist: no file */none.spice}
 
 test farads {suffixes and plain values} -body {
     list [near [loss_study::farads 5f] 5e-15 1e-24] [near [loss_study::farads 0.10188p] 1.0188e-13 1e-22] \
@@ -84,7 +84,7 @@ test figures-missing {a log without every figure fails} -body {
 
 test figures-no-log {a run without a log fails} -body {
     loss_study::figures [file join $cases none.txt]
-} -returnCodes error -match glob -result {loss_study: no file */none.txt}
+} -returnCodes error -match glob -result {biquad_netlist: no file */none.txt}
 
 # Without coupling the loop is the ideal one, whose denominator is the
 # paper's 1 - 1.713697 z^-1 + 0.978761 z^-2.
