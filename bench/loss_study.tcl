@@ -327,6 +327,9 @@ proc loss_study::run {jobs corners names simulate} {
             continue
         }
         dict set labels $name $label
+        if {!$simulate} {
+            continue
+        }
         set netlist [file join $folder $name sc_biquad.spice]
         loss_study::write_file $netlist $text
         set configuration [file join $folder $name.toml]
@@ -338,9 +341,6 @@ proc loss_study::run {jobs corners names simulate} {
     }
 
     cd $root
-    if {!$simulate} {
-        set queue {}
-    }
     foreach {name corner} $queue {
         while {$running >= $jobs} {
             vwait loss_study::running
@@ -489,7 +489,10 @@ proc loss_study::residual {name corner} {
         error "loss_study: no single calibrate deck under $run; run the study first"
     }
     set deck [lindex $decks 0]
-    set netlist [file join $folder $name sc_biquad.spice]
+
+    # the netlist that this run simulated, which a later study may have
+    # written again from another layout
+    set netlist [file join [file dirname $deck] cells.spice]
     set coupling [loss_study::switched_coupling $netlist]
     set header [file join [file dirname $deck] header.spice]
     set banks [biquad_netlist::banks [biquad_netlist::mims $netlist sc_biquad] [biquad_netlist::model $header]]

@@ -147,4 +147,14 @@ test top-a {every capacitor of TA but the one to VGA is summed} -body {
     format %.1f [expr {[loss_study::top_a [file join $cases whole.spice]] * 1e15}]
 } -result 9.0
 
+# A table of finished runs must leave their netlists as they were run.
+test table-writes-nothing {printing the table writes the table alone} -body {
+    set saved $loss_study::folder
+    set loss_study::folder [makeDirectory loss_study_runs]
+    catch {loss_study::run 1 tt devices 0}
+    set written [lmap path [glob -nocomplain -directory $loss_study::folder *] {file tail $path}]
+    set loss_study::folder $saved
+    set written
+} -result {table.md}
+
 cleanupTests
