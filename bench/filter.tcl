@@ -90,3 +90,19 @@ proc filter::crossing {coefficients level from to} {
     }
     return [expr {($from + $to) / 2.0}]
 }
+
+# coefficients printed for check/behaviour.py
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        if {[lindex $argv 0] ne "coefficients" || [llength $argv] % 2 == 0} {
+            error "usage: tclsh bench/filter.tcl coefficients K0 value K1 value K2 value K3 value"
+        }
+        set coefficients [filter::coefficients [lrange $argv 1 end]]
+        foreach key {a0 a1 a2 b1 b2} {
+            puts [format "%s = %.12g" $key [dict get $coefficients $key]]
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -13,6 +13,28 @@ test ideal-coefficients {normalised coefficients of the ideal ratios} -body {
         [near [dict get $c b1] -1.713697 5e-7] [near [dict get $c b2] 0.978761 5e-7]
 } -result {1 1 1 1}
 
+# The paper prints 0.0255398 for the numerator, which does not follow from
+# K0. It is printed beside the recomputed figure and never judged.
+test paper-numerator {recomputed numerator beside the paper's figure} -body {
+    set c [filter::coefficients $filter::ideal]
+    puts [format "numerator a1: recomputed %.7f, paper 0.0255398" [dict get $c a1]]
+    near [dict get $c a1] [expr {0.021 / 1.0217}] 1e-12
+} -result 1
+
+test command-coefficients {the command prints the coefficients of given ratios} -body {
+    exec tclsh [file join [file dirname [info script]] .. .. bench filter.tcl] coefficients \
+        K0 0.021 K1 0.5204 K2 0.5204 K3 0.0217
+} -match regexp -result {^a0 = 0\na1 = 0\.02055397866\d*\na2 = -0\.02055397866\d*\nb1 = -1\.71369662\d*\nb2 = 0\.97876088\d*$}
+
+test command-garbled {the command fails on a ratio that is no number} -body {
+    exec tclsh [file join [file dirname [info script]] .. .. bench filter.tcl] coefficients \
+        K0 0.021 K1 half K2 0.5204 K3 0.0217
+} -returnCodes error -result {filter: ratio K1 is not a number: "half"}
+
+test command-usage {the command fails without its keyword or with an odd list} -body {
+    exec tclsh [file join [file dirname [info script]] .. .. bench filter.tcl] K0 0.021
+} -returnCodes error -match glob -result {usage: tclsh bench/filter.tcl coefficients*}
+
 test ideal-figures {peak, quality factor, bandwidth and gain of the ideal response} -body {
     set f [filter::figures [filter::coefficients $filter::ideal]]
     list [near [dict get $f f0] 833290 10] [near [dict get $f q] 24.39 0.005] \
