@@ -305,10 +305,13 @@ def fit(x, y, v, first):
         rows.append([-v[n - 1], -v[n - 2]] + [0.0] * 3 + inputs + [0.0, 1.0])
         right.append(v[n])
     matrix = np.array(rows)
-    singular = np.linalg.svd(matrix, compute_uv=False)
+    scale = np.linalg.norm(matrix, axis=0)
+    if not np.all(scale > 0.0):
+        raise BehaviourError("the fit is singular (a column of the samples is zero)")
+    singular = np.linalg.svd(matrix / scale, compute_uv=False)
     if singular[-1] < RATIO_LIMIT * singular[0]:
         raise BehaviourError(f"the fit is singular (smallest to largest singular value {singular[-1] / singular[0]:.3g})")
-    solution = np.linalg.lstsq(matrix, np.array(right), rcond=None)[0]
+    solution = np.linalg.lstsq(matrix / scale, np.array(right), rcond=None)[0] / scale
     b1, b2, a0, a1, a2, d0, d1, d2, out_offset, lp_offset = solution
     return {"b1": b1, "b2": b2, "out": [a0, a1, a2], "lp": [d0, d1, d2]}
 
