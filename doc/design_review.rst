@@ -29,7 +29,7 @@ First review
      - VLP was written as a one-period delay where the sampling gives two, so the clean design would miss model agreement and a K1 phase exchange would pass.
      - serious
      - VLP is K0 K1 z^-2 / D(z) everywhere. The complex VLP/VOUT ratio catches a K1 phase exchange and the sign of the fitted a1 catches a K0 phase exchange.
-     - The faults ``k1_phase``, ``inverted_phase`` and ``swapped_k1_k2`` (pending ``unbuilt:fault:*``).
+     - The faults ``k1_phase``, ``inverted_phase`` and ``swapped_k1_k2`` of signoff/sc_biquad.toml, each failing the row ``model_agreement`` in the faults check of every ``signoff run``. In the CI run of 91cf30f the clean block gave a gap of 0.97%, the exchanged names 57.11% on the VLP/VOUT ratio, the K1 phase exchange 51.26% on the same ratio, and the K0 phase exchange -198.53% on a1 (the biquad's reference page, section Behavioural check).
    * - R4
      - Neither virtual ground has a DC path, so the operating point parks both OTAs at a rail, and start-up ringing exceeds the impulse response.
      - serious
@@ -304,7 +304,7 @@ These cases came from reading the plan, small Magic extractions and short ngspic
      - A merged flat extraction keeps Magic's net names, and an unlabelled inner net takes the name of a subcell's port. ngspice answers an ``.ic`` on a missing node with a warning and runs on, so the calibrate transient would start from the undefined operating point and still pass.
      - serious
      - Every net that a bench sets or probes is labelled in the top cell, every command bench fails on ngspice's warning, and a test checks each such node of the decks against the merged netlists.
-     - The OTA's inner nets tail, fold_left, fold_right and top_left are labelled in its top cell, and a unit test checks that the merged OTA keeps those names. No bench of the OTA or the bias network sets or probes an inner net. check/deck_nodes.py checks every ``.ic``, ``.nodeset`` and probed node of the decks in bench/ against the merged netlists, and its tests include a planted missing inner node, which fails. ``ngspice::refuse_ignored_nodes`` in bench/ngspice.tcl fails on the warning, tested on a real ngspice run. The calibrate bench fails on that warning and also checks each of its ``.ic`` nodes against the nets of the netlist it is given, which is the merged extraction of the biquad's layout. The behaviour bench must do the same (pending ``unbuilt:bench:behaviour``).
+     - The OTA's inner nets tail, fold_left, fold_right and top_left are labelled in its top cell, and a unit test checks that the merged OTA keeps those names. No bench of the OTA or the bias network sets or probes an inner net. check/deck_nodes.py checks every ``.ic``, ``.nodeset`` and probed node of the decks in bench/ against the merged netlists, and its tests include a planted missing inner node, which fails. ``ngspice::refuse_ignored_nodes`` in bench/ngspice.tcl fails on the warning, tested on a real ngspice run. The calibrate bench fails on that warning and also checks each of its ``.ic`` nodes against the nets of the netlist it is given, which is the merged extraction of the biquad's layout. The behaviour bench, check/behaviour.py, fails on the same warning, and its unit test checks each of its ``.ic`` nodes against the merged extraction.
    * - U2
      - Merging brings an extraction back to the schematic's device count at best, so fifteen trim bits of five devices make the transient about 24 s, and bursts of 32 periods do not fit in CI.
      - serious

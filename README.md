@@ -22,7 +22,7 @@ The pair, the mirror and the single transistor draw their transistors as rows of
 |---|---|---|---|
 | folded-cascode OTA | blocks/ota/ota.spice | blocks/ota/ota.tcl | doc/ota.md |
 | bias network of the OTAs, from IBIAS | blocks/ota/bias_network.spice | blocks/ota/bias_network.tcl | doc/ota.md |
-| switched-capacitor bandpass biquad | blocks/sc_biquad/sc_biquad.spice | blocks/sc_biquad/sc_biquad.tcl | doc/calibration.md |
+| switched-capacitor bandpass biquad | blocks/sc_biquad/sc_biquad.spice | blocks/sc_biquad/sc_biquad.tcl | doc/sc_biquad.md, doc/calibration.md |
 
 The blocks place the primitives' cells and wire them, and their netlists use only the primitives' subcircuits. The biquad's trim bits use the subcircuits of lib/trim_bit.spice, drawn by lib/trim_bit.tcl. The bandgap is not built yet.
 
@@ -55,7 +55,7 @@ The project needs Magic, netgen, ngspice, KLayout, tclsh with tcltest, python3 w
 
 Each configuration includes its locked limits file, a copy of the specification that `signoff lock` compares with the original. The limits are never edited here.
 
-The benches simulate a flat Magic extraction of each cell with parallel devices of equal size merged, written by lib/extract_merged.tcl as build/merged/CELL.spice, and each configuration names it as the cell's extracted netlist. The script sets mult beside Magic's M on every kit device, because the kit divides a device's mismatch by the square root of mult while ngspice's M leaves the mismatch alone. It gives the subcircuit the schematic's port order and ties the floating substrate of a cell without a substrate tap to ground, as signoff's own extraction does. Magic merges transistors only, so each MIM unit of an array stays a device of its own. Magic keeps its own net names, so every inner net that a bench sets or probes must be labelled in the top cell, and check/deck_nodes.py, run by the unit tests, checks each such node of every deck against the merged netlists. A command bench that runs ngspice passes its output to `ngspice::refuse_ignored_nodes` in bench/ngspice.tcl, which fails on ngspice's warning for an `.ic` or `.nodeset` on a node that does not exist.
+The benches simulate a flat Magic extraction of each cell with parallel devices of equal size merged, written by lib/extract_merged.tcl as build/merged/CELL.spice, and each configuration names it as the cell's extracted netlist. The script sets mult beside Magic's M on every kit device, because the kit divides a device's mismatch by the square root of mult while ngspice's M leaves the mismatch alone. It gives the subcircuit the schematic's port order and ties the floating substrate of a cell without a substrate tap to ground, as signoff's own extraction does. Magic merges transistors only, so each MIM unit of an array stays a device of its own. Magic keeps its own net names, so every inner net that a bench sets or probes must be labelled in the top cell, and check/deck_nodes.py, run by the unit tests, checks each such node of every deck against the merged netlists. A Tcl command bench that runs ngspice passes its output to `ngspice::refuse_ignored_nodes` in bench/ngspice.tcl, which fails on ngspice's warning for an `.ic` or `.nodeset` on a node that does not exist, and the behavioural check, check/behaviour.py, fails on the same warning.
 
 ## Folders
 
@@ -63,7 +63,7 @@ The benches simulate a flat Magic extraction of each cell with parallel devices 
 |---|---|
 | lib/ | generators, subcircuits, rules and helpers |
 | bench/ | ngspice decks and measurement scripts |
-| check/ | cross-checks, the ring-continuity check and the check of the decks' nodes |
+| check/ | the behavioural check of the biquad, cross-checks, the ring-continuity check and the check of the decks' nodes |
 | blocks/ | the OTA, the biquad and the bandgap |
 | signoff/ | configurations, locked limits and the pending list |
 | views/ | LEF, Verilog-A model and datasheets |

@@ -33,7 +33,7 @@ One linear least-squares fit of order 2 is made to VOUT and VLP together, with a
 
 ### Trim solver
 
-The residual holds a0, the deviations of a1, a2, b1 and b2 from their ideal values, the measured K1 less 0.5204, and a3, a4, b3 and b4. The ideal values are recomputed from K0 to K3 at run time.
+The residual holds a0, the deviations of a1, a2, b1 and b2 from their ideal values, the measured K1 less 0.5204, and a3, a4, b3 and b4. The ideal values are recomputed from K0 to K3 at run time by `filter::coefficients` in bench/filter.tcl, which the behavioural check calls as well.
 
 The Jacobian with respect to the three codes comes from the ideal transfer function and the bank weights. The bench takes every MIM of the netlist through its subcircuits, sums ca (W + dw)(L + dw) by branch and by trim bit, each known by its bottom net, with the ca and dw of the MIM parameters that the corner's header loads, and forms each ratio from those sums. A code's step is the mean LSB of its bank.
 
@@ -93,7 +93,7 @@ solver_gap_lsb was 1 in 33 samples and 0 in 7, and 31 samples took a third trans
 | test | what it holds |
 |---|---|
 | tests/tcl/fit.test | the order-2 fit against the ideal sequence within 1e-6, the refused plain order-4 fit, the ridge fit, the Q error under injected sample error, ngspice samples read at the phase-2 edge, and a missing, NaN or garbled samples file |
-| tests/tcl/filter.test | f0, Q and peak gain against the pole-angle hand calculation |
+| tests/tcl/filter.test | the ideal coefficients against the architecture's figures, f0, Q and peak gain against the pole-angle hand calculation, the coefficients command that the behavioural check calls, and the paper's numerator printed beside the recomputed one, never judged |
 | tests/python/test_fit_numpy.py | the Tcl fit against numpy's lstsq on a synthetic sequence and on one ngspice run at tt, and the bench's f0, Q and gain against a 1 Hz grid |
 | tests/tcl/trim_solver.test, tests/python/test_trim_scipy.py | the Jacobian against finite differences, the Tcl and scipy codes on pure f0 and pure K1 errors and at both bounds of K3, the condition number, and broken problem files |
 | tests/tcl/biquad_netlist.test | branch and bit capacitances against hand figures, the starting nodes, the clock and input timing, and broken netlists |

@@ -64,6 +64,64 @@ The supply current is that of the two OTAs, the bias network and IBIAS. At tt, `
 
 The trim takes every corner and sample inside the binding rows. The untrimmed figures miss the stretch rows at most corners, and at ss_hot K3 lands on 1, one LSB short of the project's trim_headroom row (see the pending list and the next section).
 
+## Behavioural check
+
+### Method
+
+check/behaviour.py is the command bench `behaviour` of signoff/sc_biquad.toml, and the row model_agreement (at most 10%) is judged on it at the typical corner. It forms the ideal switched-capacitor model of the drawn block and compares it with a transient of the same netlist.
+
+The model takes every MIM of the netlist that signoff gives, through its subcircuits if it has any, and gives it ca (W + dw)(L + dw) with the ca and dw of the MIM parameters file that the corner's header loads. To each branch it adds the extracted capacitors between the branch's own two nets. A trim bit counts with its MIMs and those capacitors when its code bit is set. An unselected bit's bottom plate is held at VCM and does not count.
+
+| ratio | branch nets | integrating capacitor |
+|---|---|---|
+| K0 | TB and the K0 bottom plate | C_B, VGB to VOUT |
+| K1 | TA and the K1 bottom plates | C_A, VGA to VLP |
+| K2 | TB and the K2 bottom plates | C_B |
+| K3 | TB and the K3 bottom plates | C_B |
+
+The ratios are formed at the untrimmed codes (K1 16, K2 32, K3 4), and the normalised coefficients come from `tclsh bench/filter.tcl coefficients`, the procedure that the calibration uses. The model's responses are K0 z^-1 (1 - z^-1) / D(z) for VOUT and K0 K1 z^-2 / D(z) for VLP. A netlist with no MIM, a MIM without a size, a MIM that belongs to no branch, a missing trim bit and any line the script cannot parse fail the run.
+
+The bench writes its own deck with the calibrate bench's clocks, loads, simulator settings and starting state. The input rests at VCM for 8 periods, follows a 0.15 V sine at the model's f0 for 16 periods and rests for 16. Each input sample is held from 25 ns of its period to 25 ns of the next, while phase 1 is high, so the K0 bottom plate reads the same sample at the end of either phase. An input that stepped in phase 2, as the calibrate bench's does, would reach a K0 that samples in phase 2 one period early, and the exchange of K0's phases would then keep the sign of a1. The samples are read at 48.0 ns of each period and fitted with numpy in the calibration's form, order 2 with a shared denominator and one constant an output, from four periods before the burst. The run fails on ngspice's warning for an `.ic` on a node that does not exist, on a failed transient and on a fit whose smallest to largest singular value is under 1e-9.
+
+| figure | meaning |
+|---|---|
+| k0, k1, k2, k3 | the model's ratios |
+| f0_model_hz, f0_fit_hz | peak of the model's and of the fitted VOUT response, on a 0.1 Hz grid |
+| f0_diff_pct | relative difference of the fitted f0 from the model's |
+| ratio_diff_pct | magnitude of the relative difference of the fitted VLP/VOUT from K1 z^-1 / (1 - z^-1), at the model's f0 |
+| a1_diff_pct | relative difference of the fitted a1 of VOUT from the model's, with its sign |
+| gap_pct | the largest magnitude of the three differences, judged by model_agreement |
+| transient_s | time of the transient, never judged |
+
+The VLP/VOUT ratio holds K1 alone and no resonance. It moves by a factor of about 2.3 when the model takes the K2 branch for K1, and by 2 sin(pi f0 / fs), about 52%, when VLP arrives one period early. The sign of a1 inverts when K0 passes the input with the opposite sign.
+
+### Results
+
+The figures below are from `signoff run signoff/sc_biquad.toml` within `.ci/run` on a clean clone of commit 91cf30f, on six cores, with the clean block in the spec check and each fault in the faults check. At the untrimmed codes the extracted capacitors give K0 0.02061, K1 0.5232, K2 0.5186 and K3 0.02182, and a model f0 of 834,116 Hz.
+
+| case | f0 difference | VLP/VOUT difference | a1 difference | gap_pct |
+|---|---|---|---|---|
+| clean block | -0.97% | 0.71% | +0.25% | 0.97% |
+| swapped_k1_k2 | -0.97% | 57.11% | +0.25% | 57.11% |
+| k1_phase | -0.85% | 51.26% | +0.20% | 51.26% |
+| inverted_phase | -0.97% | 0.73% | -198.53% | 198.53% |
+
+The clean block meets model_agreement, and each fault fails it by more than five times the limit. The f0 difference of the clean block is the extracted loss of the next section, which the model of ideal amplifiers does not hold. The model's K1 with the names exchanged is 1.214, 2.32 times the clean one. The early VLP of k1_phase moves the ratio by 51.3% against the 51.8% of 2 sin(pi f0 / fs) at the model's f0, and VOUT keeps its f0 within 0.13 points. The transient took 35.3 s in the spec check, and the faults check, with all five faults of the configuration, took 74 s.
+
+### Faults
+
+| fault | change | difference that moves |
+|---|---|---|
+| swapped_k1_k2 | the names K1 and K2 exchanged on the branches of the model, each still over the integrating capacitor of its name | VLP/VOUT |
+| k1_phase | phase 1 and phase 2 exchanged on the four switches of the K1 branch, in the schematic and the layout | VLP/VOUT |
+| inverted_phase | phase 1 and phase 2 exchanged on the two bottom-plate switches of K0, in the schematic and the layout | a1 |
+
+Each is a patch in tests/faults/ that signoff's faults check applies to a copy, and each must fail model_agreement. The two circuit faults are rebuilt with `make sc_biquad` and stay clean in DRC and LVS.
+
+### Tests
+
+tests/python/test_behaviour.py holds the ratios and coefficients of a case netlist with the architecture's counts against the hand calculation at the nominal cap corner, the ca and dw of the three cap corners, and the model's peak against the Tcl peak search. It takes the largest of three unequal differences in every order, puts a gap 0.05 points either side of the row's limit, and compares the VLP/VOUT ratio with K1 / (z - 1) by hand, one period early and with the input inverted. The numpy fit is held against a noiseless sequence and against the calibrate bench's Tcl fit on one ngspice run, and every starting node of the deck against the merged extraction. A netlist with no MIM, a MIM of unknown or garbled size, a garbled capacitor or line, a MIM of no branch, a missing trim bit, a header without MIM parameters, a missing setting, a missing or garbled sample, a failed transient and ngspice's warning for a missing node each fail. tests/tcl/filter.test prints the paper's numerator figure beside the recomputed one and judges only the recomputed one.
+
 ## Extracted loss study
 
 ### Method
