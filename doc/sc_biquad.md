@@ -81,7 +81,7 @@ The model takes every MIM of the netlist that signoff gives, through its subcirc
 
 The ratios are formed at the untrimmed codes (K1 16, K2 32, K3 4), and the normalised coefficients come from `tclsh bench/filter.tcl coefficients`, the procedure that the calibration uses. The model's responses are K0 z^-1 (1 - z^-1) / D(z) for VOUT and K0 K1 z^-2 / D(z) for VLP. A netlist with no MIM, a MIM without a size, a MIM that belongs to no branch, a missing trim bit and any line the script cannot parse fail the run.
 
-The bench writes its own deck with the calibrate bench's clocks, loads, simulator settings and starting state. The input rests at VCM for 8 periods, follows a 0.15 V sine at the model's f0 for 16 periods and rests for 16. Each input sample is held from 25 ns of its period to 25 ns of the next, while phase 1 is high, so the K0 bottom plate reads the same sample at the end of either phase. An input that stepped in phase 2, as the calibrate bench's does, would reach a K0 that samples in phase 2 one period early, and the exchange of K0's phases would then keep the sign of a1. The samples are read at 48.0 ns of each period and fitted with numpy in the calibration's form, order 2 with a shared denominator and one constant an output, from four periods before the burst. The run fails on ngspice's warning for an `.ic` on a node that does not exist, on a failed transient and on a fit whose smallest to largest singular value is under 1e-9.
+The bench writes its own deck with the calibrate bench's clocks, loads, simulator settings and starting state. The input rests at VCM for 8 periods, follows a 0.15 V sine at the model's f0 for 16 periods and rests for 16. Each input sample is held from 25 ns of its period to 25 ns of the next, while phase 1 is high, so the K0 bottom plate reads the same sample at the end of either phase. An input that steps in phase 2, as the calibrate bench's does, reaches a K0 that samples in phase 2 one period early, and the exchange of K0's phases then keeps the sign of a1. The calibrate bench's first transient of the inverted_phase copy at tt, run outside CI with `signoff sim`, fitted a0 = -0.0191 and a1 = +0.0184 against the model's a1 of +0.0202. The samples are read at 48.0 ns of each period and fitted with numpy in the calibration's form, order 2 with a shared denominator and one constant an output, from four periods before the burst. The run fails on ngspice's warning for an `.ic` on a node that does not exist, on a failed transient and on a fit whose smallest to largest singular value is under 1e-9.
 
 | figure | meaning |
 |---|---|
