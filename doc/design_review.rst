@@ -247,44 +247,54 @@ signoff starts every ngspice with its own start-up file, which sets the HSPICE c
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 15 15
 
    * - part of the two-core run
      - 80fd288
      - b5def3c
      - 4f014b5
+     - 57f2abc
    * - ``signoff run signoff/primitives.toml``
      - 156 s
      - 154 s
      - 151 s
+     - 121 s
    * - ``signoff run signoff/ota.toml``
      - 227 s
      - 223 s
      - 212 s
+     - 175 s
    * - ``signoff run signoff/sc_biquad.toml``, whole
      - 2629 s
      - 2646 s
      - 2484 s
-   * - of which the spec check, seven corner runs and 40 samples
+     - 2408 s
+   * - of which the spec check, seven corner runs and 40 samples, and from 57f2abc the behaviour bench
      - 2500 s
      - 2518 s
      - 2401 s
-   * - of which the faults check, ``switch_open`` and ``k3_halved``
+     - 2277 s
+   * - of which the faults check, ``switch_open`` and ``k3_halved``, and from 57f2abc the three model faults
      - 127 s
      - 126 s
      - 82 s
+     - 130 s
    * - ``signoff run signoff/bandgap.toml``
      - 2 s
      - 2 s
      - 2 s
+     - 1 s
    * - ``.ci/run``, whole
      - 2896 s
      - 2876 s
      - 2746 s
+     - 2626 s
 
 In each run the 40 samples took 103 transients, 23 of them with a third. transient_s lay between 28.8 s and 116.7 s in the first and between 29.3 s and 118.0 s in the second, the longest at the corner runs while the other three configurations shared the two cores. The pending row ``unmet:run:ci_time`` is removed. The architecture's CI table gave 27 minutes to the biquad and 3 to ``k3_halved``, and the biquad took 44 minutes with it. With the table's estimates for the parts still to come (behaviour bench and model faults 4 minutes, noise bench 3, bandgap 6, views 2), two-core CI would take about 63 minutes, over its 60. The next issue that adds a bench measures it again.
 
 The run of 4f014b5, after the mend of the extracted loss, passed 373 tests with two listed misses and shared the machine with the two 40-sample runs at ss_hot and ff_hot on cores 2 to 7 for its first 22 minutes. The headroom rows share the calibrate runs of the other rows and add no simulation. With the same estimates for the parts still to come, two-core CI would take about 61 minutes, still over its 60.
+
+The run of 57f2abc adds the behaviour bench at tt and the faults ``swapped_k1_k2``, ``k1_phase`` and ``inverted_phase``, and passed 413 tests with two listed misses. A calibrate run of one core, outside CI, shared the machine for about three minutes, and the other cores were idle. The behaviour transient took 28.4 s, and the faults check grew by 48 s over the run of 4f014b5. The spec check took less than in that run, which shared the machine with the 40-sample runs. With the architecture's estimates for the parts still to come (noise bench 3 minutes, bandgap 6, views 2), two-core CI would take about 55 minutes.
 
 Review of the simulation netlist, views and bandgap parts
 ---------------------------------------------------------
