@@ -88,6 +88,22 @@ class IdealCounts(unittest.TestCase):
         evaluated = behaviour.response([model["a0"], model["a1"], model["a2"]], [1.0, model["b1"], model["b2"]], 800.0e3)
         self.assertAlmostEqual(abs(evaluated / direct - 1.0), 0.0, places=9)
 
+    # C_A drawn in a subcircuit of its own, with a stray capacitor on an inner net
+    def test_subcircuit(self):
+        path = variant(self.folder.name, "X0 vga VLP sky130_fd_pr__cap_mim_m3_1 l=3 w=3 m=50",
+                       "Xhalf vga VLP half")
+        text = path.read_text() + (".subckt half top bottom\n"
+                                   "X0 top bottom sky130_fd_pr__cap_mim_m3_1 l=3 w=3 m=50\n"
+                                   "C0 inner VSS 5f\n"
+                                   ".ends\n")
+        path.write_text(text)
+        mims, parasitics = behaviour.capacitors(path)
+        self.assertIn(("vga", "vlp", 3.0, 3.0, 50.0), mims)
+        inner = [(first, second, round(value * 1e15, 9)) for first, second, value in parasitics if first.startswith("xhalf.")]
+        self.assertEqual(inner, [("xhalf.inner", "xhalf.vss", 5.0)])
+        ratios = model_of(path, self.header)
+        self.assertAlmostEqual(ratios["K1"] / self.hand["K1"], 1.0, places=9)
+
     def test_codes_select_bits(self):
         full = model_of(CASES / "ideal.spice", self.header, {"K1": 31, "K2": 63, "K3": 15})
         self.assertAlmostEqual(full["K3"] * 117 * self.unit, 2 * self.unit + 15 * self.trim, places=20)

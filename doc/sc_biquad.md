@@ -93,7 +93,7 @@ The bench writes its own deck with the calibrate bench's clocks, loads, simulato
 | gap_pct | the largest magnitude of the three differences, judged by model_agreement |
 | transient_s | time of the transient, never judged |
 
-The VLP/VOUT ratio holds K1 alone and no resonance. It moves by a factor of about 2.3 when the model takes the K2 branch for K1, and by 2 sin(pi f0 / fs), about 52%, when VLP arrives one period early. The sign of a1 inverts when K0 passes the input with the opposite sign.
+The VLP/VOUT ratio holds K1 alone and no resonance. It moves by the ratio of the two branches when the model takes the K2 branch for K1, and by 2 sin(pi f0 / fs) when VLP arrives one period early. The sign of a1 inverts when K0 passes the input with the opposite sign.
 
 ### Results
 
@@ -116,11 +116,11 @@ The clean block meets model_agreement, and each fault fails it by more than five
 | k1_phase | phase 1 and phase 2 exchanged on the four switches of the K1 branch, in the schematic and the layout | VLP/VOUT |
 | inverted_phase | phase 1 and phase 2 exchanged on the two bottom-plate switches of K0, in the schematic and the layout | a1 |
 
-Each is a patch in tests/faults/ that signoff's faults check applies to a copy, and each must fail model_agreement. The two circuit faults are rebuilt with `make sc_biquad` and stay clean in DRC and LVS.
+Each is a patch in tests/faults/ that signoff's faults check applies to a copy, and each must fail model_agreement. The two circuit faults are rebuilt with `make sc_biquad`. On each patched copy of commit eae342d, `signoff run signoff/sc_biquad.toml --only drc,lvs` passed both checks outside CI, and the faults check of CI runs only model_agreement on them.
 
 ### Tests
 
-tests/python/test_behaviour.py holds the ratios and coefficients of a case netlist with the architecture's counts against the hand calculation at the nominal cap corner, the ca and dw of the three cap corners, and the model's peak against the Tcl peak search. It takes the largest of three unequal differences in every order, puts a gap 0.05 points either side of the row's limit, and compares the VLP/VOUT ratio with K1 / (z - 1) by hand, one period early and with the input inverted. The numpy fit is held against a noiseless sequence and against the calibrate bench's Tcl fit on one ngspice run, and every starting node of the deck against the merged extraction. A netlist with no MIM, a MIM of unknown or garbled size, a garbled capacitor or line, a MIM of no branch, a missing trim bit, a header without MIM parameters, a missing setting, a missing or garbled sample, a failed transient and ngspice's warning for a missing node each fail. tests/tcl/filter.test prints the paper's numerator figure beside the recomputed one and judges only the recomputed one.
+tests/python/test_behaviour.py holds the ratios and coefficients of a case netlist with the architecture's counts against the hand calculation at the nominal cap corner, the same with C_A drawn in a subcircuit, the ca and dw of the three cap corners, and the model's peak against the Tcl peak search. It takes the largest of three unequal differences in every order, puts a gap 0.05 points either side of the row's limit, and compares the VLP/VOUT ratio with K1 / (z - 1) by hand, one period early and with the input inverted. The numpy fit is held against a noiseless sequence and against the calibrate bench's Tcl fit on one ngspice run, and every starting node of the deck against the merged extraction. A netlist with no MIM, a MIM of unknown or garbled size, a garbled capacitor or line, a MIM of no branch, a missing trim bit, a header without MIM parameters, a missing setting, a missing or garbled sample, a failed transient and ngspice's warning for a missing node each fail. tests/tcl/filter.test prints the paper's numerator figure beside the recomputed one and judges only the recomputed one.
 
 ## Extracted loss study
 
