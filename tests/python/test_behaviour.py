@@ -48,7 +48,7 @@ def model_of(netlist, header, codes=None):
 
 
 class IdealCounts(unittest.TestCase):
-    # The hand calculation at the nominal cap corner: ca = 2 fF/um2 and dw = 0.15 um, so
+    # At the nominal cap corner ca is 2 fF/um2 and dw 0.15 um, so
     # a 3 um unit is 2 x 3.15 x 3.15 = 19.845 fF and a 1 um trim unit
     # 2 x 1.15 x 1.15 = 2.645 fF. At K1 16, K2 32 and K3 4 the selected bits
     # hold 16, 64 and 4 trim units.
