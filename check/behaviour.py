@@ -260,12 +260,19 @@ def ratios(capacitances):
     return {name: capacitances[name] / capacitances[integrator] for name, (_, _, integrator) in BRANCHES.items()}
 
 
+def run(arguments, **options):
+    try:
+        return subprocess.run(arguments, capture_output=True, text=True, **options)
+    except OSError as problem:
+        raise BehaviourError(f"cannot run {arguments[0]}: {problem.strerror}") from None
+
+
 # normalised coefficients from bench/filter.tcl, as the calibration forms them
 def coefficients(ratios):
     arguments = ["tclsh", str(ROOT / "bench" / "filter.tcl"), "coefficients"]
     for name in ("K0", "K1", "K2", "K3"):
         arguments += [name, repr(float(ratios[name]))]
-    result = subprocess.run(arguments, capture_output=True, text=True)
+    result = run(arguments)
     if result.returncode != 0:
         raise BehaviourError(f"bench/filter.tcl gave no coefficients: {result.stderr.strip()}")
     values = dict(re.findall(r"^(a0|a1|a2|b1|b2) = (\S+)$", result.stdout, re.M))
@@ -447,7 +454,7 @@ def simulate(folder, header, netlist, vdd, ibias, codes, samples):
     write_deck(deck, header, netlist, vdd, ibias, codes, samples)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
+    result = run(["ngspice", "-b", deck.name], cwd=folder, env=environment)
     seconds = time.monotonic() - start
     output = result.stdout + result.stderr
     (Path(folder) / "behaviour.out").write_text(output)

@@ -293,6 +293,13 @@ class BrokenInputs(unittest.TestCase):
         header.write_text("* tt\n.param corner_factor=1\n")
         self.assertFails(self.run_check(CASES / "ideal.spice", header), "no corner_factor or MIM parameters file")
 
+    def test_missing_tool(self):
+        result = subprocess.run([sys.executable, str(ROOT / "check" / "behaviour.py")], capture_output=True, text=True, cwd=ROOT,
+                                env={"PATH": self.folder.name, "SIGNOFF_HEADER": str(self.header),
+                                     "SIGNOFF_NETLIST": str(CASES / "ideal.spice"), "SIGNOFF_DIR": self.folder.name,
+                                     "SIGNOFF_VDD": "1.8", "SIGNOFF_IBIAS": "1e-05"})
+        self.assertFails(result, "cannot run tclsh")
+
     def test_missing_setting(self):
         self.assertFails(self.run_check(CASES / "ideal.spice", drop="SIGNOFF_DIR"), "SIGNOFF_DIR is not set")
 

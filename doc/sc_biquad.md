@@ -120,7 +120,7 @@ Each is a patch in tests/faults/ that signoff's faults check applies to a copy, 
 
 ### Tests
 
-tests/python/test_behaviour.py holds the ratios and coefficients of a case netlist with the architecture's counts against the hand calculation at the nominal cap corner, the same with C_A drawn in a subcircuit, the ca and dw of the three cap corners, and the model's peak against the Tcl peak search. It takes the largest of three unequal differences in every order, puts a gap 0.05 points either side of the row's limit, and compares the VLP/VOUT ratio with the closed form K1 / (z - 1), one period early and with the input inverted. The numpy fit is held against a noiseless sequence and against the calibrate bench's Tcl fit on one ngspice run, and every starting node of the deck against the merged extraction. A netlist with no MIM, a MIM of unknown or garbled size, a garbled capacitor or line, a MIM of no branch, a missing trim bit, a header without MIM parameters, a missing setting, a missing or garbled sample, a failed transient and ngspice's warning for a missing node each fail. tests/tcl/filter.test prints the paper's numerator figure beside the recomputed one and judges only the recomputed one.
+tests/python/test_behaviour.py holds the ratios and coefficients of a case netlist with the architecture's counts against the hand calculation at the nominal cap corner, the same with C_A drawn in a subcircuit, the ca and dw of the three cap corners, and the model's peak against the Tcl peak search. It takes the largest of three unequal differences in every order, puts a gap 0.05 points either side of the row's limit, and compares the VLP/VOUT ratio with the closed form K1 / (z - 1), one period early and with the input inverted. The numpy fit is held against a noiseless sequence and against the calibrate bench's Tcl fit on one ngspice run, and every starting node of the deck against the merged extraction. A netlist with no MIM, a MIM of unknown or garbled size, a garbled capacitor or line, a MIM of no branch, a missing trim bit, a header without MIM parameters, a missing setting, a missing tclsh, a missing or garbled sample, a failed transient and ngspice's warning for a missing node each fail. tests/tcl/filter.test prints the paper's numerator figure beside the recomputed one and judges only the recomputed one.
 
 ## Extracted loss study
 
