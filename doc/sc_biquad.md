@@ -106,7 +106,7 @@ The figures below are from `signoff run signoff/sc_biquad.toml` within `.ci/run`
 | k1_phase | -0.85% | 51.26% | +0.20% | 51.26% |
 | inverted_phase | -0.97% | 0.73% | -198.53% | 198.53% |
 
-The clean block meets model_agreement, and each fault fails it by more than five times the limit. The f0 difference of the clean block is the extracted loss of the next section, which the model of ideal amplifiers does not hold. The model's K1 with the names exchanged is 1.214, 2.32 times the clean one. The early VLP of k1_phase moves the ratio by 51.3% against the 51.8% of 2 sin(pi f0 / fs) at the model's f0, and VOUT keeps its f0 within 0.13 points. The two-core CI run of 57f2abc gave the same figures to the printed digits, with a transient of 28.4 s, and its faults check took 130 s for the five faults of the configuration (the design review, under row T3).
+The clean block meets model_agreement, and each fault fails it by more than five times the limit. The f0 difference of the clean block is the extracted loss of the next section, which the model of ideal amplifiers does not hold. The model's K1 with the names exchanged is 1.214, 2.32 times the clean one. The early VLP of k1_phase moves the ratio by 51.3% against the 51.8% of 2 sin(pi f0 / fs) at the model's f0, and VOUT keeps its f0 within 0.13 points. On the schematic, `signoff sim signoff/sc_biquad.toml behaviour --corner tt --schematic` at commit 83c273b, outside CI, gave the ratios of the hand calculation of the drawn counts (K0 0.02051, K1 0.5227, K2 0.5174, K3 0.02165) and a gap_pct of 0.37%, from an f0 difference of -0.27%, a VLP/VOUT difference of 0.37% and an a1 difference of +0.01%. The two-core CI run of 57f2abc gave the same figures to the printed digits, with a transient of 28.4 s, and its faults check took 130 s for the five faults of the configuration (the design review, under row T3).
 
 ### Faults
 
