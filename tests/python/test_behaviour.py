@@ -238,9 +238,11 @@ class BrokenInputs(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def run_check(self, netlist, header=None, drop=None):
+    def run_check(self, netlist, header=None, drop=None, search=None):
         environment = dict(os.environ, SIGNOFF_HEADER=str(header or self.header), SIGNOFF_NETLIST=str(netlist),
                            SIGNOFF_DIR=self.folder.name, SIGNOFF_VDD="1.8", SIGNOFF_IBIAS="1e-05")
+        if search:
+            environment["PATH"] = search
         if drop:
             del environment[drop]
         return subprocess.run([sys.executable, str(ROOT / "check" / "behaviour.py")], capture_output=True,
@@ -273,7 +275,7 @@ class BrokenInputs(unittest.TestCase):
         path = variant(self.folder.name, "C1 ta VSS 20f", "C1 ta VSS 20f\n?? ta")
         self.assertFails(self.run_check(path), "cannot parse the line '?? ta'")
 
-    def test_mim_of_no_branch(self):
+    def test_branch_without_mim(self):
         path = variant(self.folder.name, "X15 tb bottom_k3 ", "X15 tb vga ")
         self.assertFails(self.run_check(path), "no MIM of K3 between tb and bottom_k3")
 
@@ -293,12 +295,9 @@ class BrokenInputs(unittest.TestCase):
         header.write_text("* tt\n.param corner_factor=1\n")
         self.assertFails(self.run_check(CASES / "ideal.spice", header), "no corner_factor or MIM parameters file")
 
+    # a search path with no tclsh on it
     def test_missing_tool(self):
-        result = subprocess.run([sys.executable, str(ROOT / "check" / "behaviour.py")], capture_output=True, text=True, cwd=ROOT,
-                                env={"PATH": self.folder.name, "SIGNOFF_HEADER": str(self.header),
-                                     "SIGNOFF_NETLIST": str(CASES / "ideal.spice"), "SIGNOFF_DIR": self.folder.name,
-                                     "SIGNOFF_VDD": "1.8", "SIGNOFF_IBIAS": "1e-05"})
-        self.assertFails(result, "cannot run tclsh")
+        self.assertFails(self.run_check(CASES / "ideal.spice", search=self.folder.name), "cannot run tclsh")
 
     def test_missing_setting(self):
         self.assertFails(self.run_check(CASES / "ideal.spice", drop="SIGNOFF_DIR"), "SIGNOFF_DIR is not set")
