@@ -67,6 +67,15 @@ def grid_figures(coefficients, clock=10.0e6):
 
 
 class FitAgainstNumpy(unittest.TestCase):
+    printed = []
+
+    # Printed after the class, since a line printed inside a test splits the
+    # runner's "name ... ok" line and tests/run would not count the pass.
+    @classmethod
+    def tearDownClass(cls):
+        for line in cls.printed:
+            print(line, flush=True)
+
     def test_order2_matches_lstsq(self):
         for path in SAMPLES:
             with self.subTest(samples=path.name):
@@ -92,7 +101,7 @@ class FitAgainstNumpy(unittest.TestCase):
         figures = {"f0_pct": 100.0 * (measured[0] / reference[0] - 1.0),
                    "q_pct": 100.0 * (measured[1] / reference[1] - 1.0),
                    "gain_db": measured[2] - reference[2]}
-        print("grid:", {name: round(value, 4) for name, value in figures.items()}, "tcl:", tcl)
+        self.printed.append(f"grid: { {name: round(value, 4) for name, value in figures.items()} } tcl: {tcl}")
         self.assertLess(abs(figures["f0_pct"] - tcl["f0_pct"]), 2e-4)
         self.assertLess(abs(figures["q_pct"] - tcl["q_pct"]), 0.02)
         self.assertLess(abs(figures["gain_db"] - tcl["gain_db"]), 1e-4)
