@@ -26,7 +26,7 @@ The biquad is the two-integrator loop of the architecture, built from the librar
 | VOUT | output | bandpass output |
 | VLP | output | lowpass output of integrator A |
 | P1, P1B, P1E, P1EB, P2, P2B, P2E, P2EB | input | two-phase clock with early copies |
-| K1T0 to K1T4, K2T0 to K2T5, K3T0 to K3T3 | input | static trim codes |
+| K1T0 to K1T4, K2T0 to K2T5, K3T0 to K3T3 | input | trim codes, chosen at the operating temperature and supply (see Results) |
 | K1T0B to K1T4B, K2T0B to K2T5B, K3T0B to K3T3B | input | complements of the trim codes |
 
 Every pin is labelled on metal 3 at the block's left edge. The trim bits hold no inverter, so each code comes with its complement, which the system drives from the same register. The pin list of the architecture has the codes alone. Its CI time section calls for the complement pins when the extracted transient takes more than 25 s, which it did.
@@ -62,7 +62,7 @@ Over the 40 mismatch samples at tt, each trimmed on its own, the trimmed f0 has 
 
 The supply current is that of the two OTAs, the bias network and IBIAS. At tt, `signoff sim signoff/sc_biquad.toml supply --corner tt --schematic` gave 278.65 uA at commit 3fa3124, against 278.72 uA summed from the OTA configuration's supply bench (two OTAs of 119.36 uA, the bias network's 30.01 uA and 10 uA of IBIAS). The switches' gate charge and the trim codes come from the sources of the testbench and are not counted.
 
-The trim takes every corner and sample inside the binding rows. The untrimmed figures miss the stretch rows at most corners, and at ss_hot K3 lands on 1, one LSB short of the project's trim_headroom row (see the pending list and the next section).
+The trim takes every corner and sample inside the binding rows. These figures hold for codes chosen at the corner's own temperature and supply. Codes chosen at 27 C and held over temperature fail the f0 row at ss_hot. The untrimmed figures miss the stretch rows at most corners, and at ss_hot K3 lands on 1, one LSB short of the project's trim_headroom row (see the pending list and the next section).
 
 ## Behavioural check
 
