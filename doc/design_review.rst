@@ -172,7 +172,7 @@ These cases came from a hand calculation and a linear model of the biquad.
      - The middle code 8 of the four-bit K3 bank puts K3 21% high and Q about 17% low at the typical corner, so a bench run there would fail ``q_untrimmed_tt`` on a clean design.
      - minor
      - One set of untrimmed codes, K1 16, K2 32 and K3 4, is used by every bench that runs untrimmed, and the locked rows' descriptions name them.
-     - bench/trim_spans.tcl takes K3 4 as its untrimmed code, and its ``design-counts`` case judges the project's counts there. The copied limits name the codes. The calibrate bench's untrimmed run is pending (``unbuilt:bench:calibrate``).
+     - bench/trim_spans.tcl takes K3 4 as its untrimmed code, and its ``design-counts`` case judges the project's counts there. The calibrate bench runs untrimmed at the same codes. The copied limits now name K3 16, the middle code of a five-bit bank that is not built, so the untrimmed rows are measured at K3 4 (pending ``unbuilt:cell:k3_five_bit_bank``).
    * - T5
      - Code 0 of K3 lies 21.2% below the ideal K3 at every cap corner, and the plan had given the distance from the untrimmed code, 19% to 23%, in its place.
      - minor

@@ -199,7 +199,7 @@ Three changes were made, each at a path that the study named, and every binding 
 
 The measured K1 that the calibration drives to its ideal value fell by 10% at the hot corners, because the input's steps and the outputs reached the shared bias lines. With the bias lines held by 1 nF in a study copy, or with the tracks reordered, it returned and K1 left the top of its bank. Grounded metal 5 shields between every two top buses were tried in place of the order and gave -19.6%, because the shields' capacitance to ground keeps the residual as well.
 
-What is left at ss_hot is the leak of integrator A, 0.94% a period, and the halved K3 still lies far outside its window (+45.4% at tt against +30%). The K3 bank cannot reach lower within the rules of the architecture's Capacitors and trim section, so trim_headroom stays one LSB short at ss_hot. The lever left is the amplifiers' speed, bounded by the OTA's phase margin row and the supply budget.
+What is left at ss_hot is the leak of integrator A, 0.94% a period, and the halved K3 still lies far outside its window (+45.4% at tt against +30%). The four-bit K3 bank cannot reach lower, so trim_headroom stays one LSB short at ss_hot. The lever left is the amplifiers' speed, bounded by the OTA's phase margin row and the supply budget.
 
 ### Hot corners over mismatch
 
